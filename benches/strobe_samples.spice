@@ -1,0 +1,48 @@
+* Samples of OUTP - OUTN at the falling edges of STROBE, as the host takes
+* them, with CHOP, PHASE and, on a board with Rref and Rx, the loop currents.
+.csparam tstop_s={tstop}
+.csparam first_strobe={first_strobe}
+.csparam board_probes={board_probes}
+
+.control
+set num_threads=1
+set numdgt=10
+save v(outp) v(outn) v(strobe) v(chop) v(phase1) v(phase0)
+if board_probes
+  save i(vrref) i(vrx) i(vsup)
+end
+tran 1u $&tstop_s 0 2u uic
+
+let vdiff = v(outp) - v(outn)
+meas tran vtop max v(strobe)
+let vhalf = vtop / 2
+
+let k = 1
+while k <= 12
+  let edge = k + first_strobe - 1
+  unlet tf sv cv p1 p0 ir ix
+  meas tran tf when v(strobe)=$&vhalf fall=$&edge
+  meas tran sv find vdiff at=$&tf
+  meas tran cv find v(chop) at=$&tf
+  meas tran p1 find v(phase1) at=$&tf
+  meas tran p0 find v(phase0) at=$&tf
+  let chopbit = cv gt vhalf
+  let phasenum = 2 * (p1 gt vhalf) + (p0 gt vhalf)
+  if board_probes
+    meas tran ir find i(vrref) at=$&tf
+    meas tran ix find i(vrx) at=$&tf
+    echo "strobe $&k $&tf $&sv $&chopbit $&phasenum $&ir $&ix"
+  else
+    echo "strobe $&k $&tf $&sv $&chopbit $&phasenum"
+  end
+  if k = 1
+    let tfirst = tf
+  end
+  let k = k + 1
+end
+
+if board_probes
+  meas tran isup avg i(vsup) from=$&tfirst to=$&tf
+  echo "supply $&isup"
+end
+.endc
