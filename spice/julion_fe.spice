@@ -18,7 +18,9 @@ xia VDD VSS IB_IA VCM INP INN OUTP OUTN IA_RST ia
 * The RTL runs in Icarus Verilog through d_cosim. The bridges stand only at
 * the edge of the RTL; every pin and switch is reached through a kit cell.
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/julion_sequencer.vvp"]
-.model seq_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
+* One threshold and no unknown band: a clock edge that a time step splits must
+* not reach the RTL as two rising edges (0 to x, then x to 1).
+.model seq_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=150p t_fall=150p)
 
 xbclk CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__buf_1
