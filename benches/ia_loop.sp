@@ -59,7 +59,7 @@ cw9 xia.sn 0 20f
 * HELD CHARGE
 * In the small-signal runs the summing nodes, the sense node and the outputs hold
 * the charge of the last reset. Each branch below gives them that level at DC only:
-* it is set to 1e14 H and 1 mohm before those runs (over 6e9 ohm at 10 Hz), and
+* it is set to 1e14 H and 1 kohm before those runs (over 6e9 ohm at 10 Hz), and
 * stays open through 1e15 ohm in the transient.
 lhsp xia.sp hsp 1u
 rhsp hsp xia.vcmi 1e15
@@ -86,6 +86,7 @@ isn 0 xia.sn dc 0 ac 0
 
 .control
 set num_threads=1
+save v(outp) v(outn) v(inp) v(inn) v(xia.sp) v(xia.sn) v(xia.cms)
 
 * CLOSED-LOOP GAIN AFTER A RESET
 tran 0.2u 3.86m
@@ -108,7 +109,7 @@ print gain_10mv gain_100mv gain_diff_pct
 * T = A b from two runs: A from a drive at the input, b from a current into the outputs.
 foreach hold hsp hsn hx ho hc hc2
   alter l$hold = 1e14
-  alter r$hold = 1m
+  alter r$hold = 1k
 end
 alter @vsen[acmag] = 1
 ac dec 20 10 100meg
@@ -121,7 +122,7 @@ let bdm = -(v(xia.sp)-v(xia.sn))/(v(outp)-v(outn))
 let tdm = ac1.adm*bdm
 let tdm_mag = mag(tdm)
 let tdm_ph = 180/pi*ph(tdm)
-meas ac fdm when tdm_mag=1 fall=1
+meas ac fdm when tdm_mag=1 cross=1
 meas ac phdm find tdm_ph at=fdm
 let pm_dm_deg = 180+phdm
 if pm_dm_deg > 180
@@ -142,7 +143,7 @@ let gcm = ((v(outp)+v(outn))/2)/v(xia.cms)
 let tcm = -ac3.scm*gcm
 let tcm_mag = mag(tcm)
 let tcm_ph = 180/pi*ph(tcm)
-meas ac fcm when tcm_mag=1 fall=1
+meas ac fcm when tcm_mag=1 cross=1
 meas ac phcm find tcm_ph at=fcm
 let pm_cm_deg = 180+phcm
 if pm_cm_deg > 180
