@@ -9,7 +9,7 @@ set num_threads=1
 set numdgt=10
 save v(outp) v(outn) v(strobe) v(chop) v(phase1) v(phase0)
 if board_probes
-  save i(vrref) i(vrx) i(vsup)
+  save i(vrref) i(vrx) i(vsup) v(xfe.xia.sp) v(xfe.xia.sn)
 end
 tran 1u $&tstop_s 0 2u uic
 
@@ -44,5 +44,19 @@ end
 if board_probes
   meas tran isup avg i(vsup) from=$&tfirst to=$&tf
   echo "supply $&isup"
+
+* Summing nodes over the first chop period, whose offset phase keeps the
+* IA inputs shorted: from cycle 13 after the reset to the second STROBE.
+  let tclk = 1 / 32768
+  let tstart = tfirst - 50 * tclk
+  meas tran tsecond when v(strobe)=$&vhalf fall=2
+  meas tran sp0 find v(xfe.xia.sp) at=$&tstart
+  meas tran sn0 find v(xfe.xia.sn) at=$&tstart
+  meas tran sp1 find v(xfe.xia.sp) at=$&tsecond
+  meas tran sn1 find v(xfe.xia.sn) at=$&tsecond
+  let droop_dm = 1e6 * ((sp1 - sn1) - (sp0 - sn0))
+  let droop_cm = 1e6 * ((sp1 + sn1) - (sp0 + sn0)) / 2
+  echo "summing_droop_dm_uv = $&droop_dm"
+  echo "summing_droop_cm_uv = $&droop_cm"
 end
 .endc

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second review of the plan
-added cases K to M. Each row gives the failing case, its severity, the fix (or
+added cases K and L. Each row gives the failing case, its severity, the fix (or
 the reason for none) and the test or run that covers it. Figures are from the
 schematic netlists at tt_1v80_27C unless a corner is named, and each names the
 bench that made it.
@@ -81,3 +81,61 @@ bench that made it.
      - minor
      - Each run is timed; .ci/run prints the time of the configuration.
      - .ci/run
+   * - K
+     - With Rref = 1 Mohm the common mode of R1 and R2 has no damping from
+       Rref, and a bench that holds the far end of Rref reads a healthy margin
+       while the real pair rings.
+     - serious
+     - Same fix as A. The margins are measured in the whole core with the
+       other loop closed and 9 pF on R1 and R2.
+     - ofa_loop prints cm_crossover_hz and the response to a 1 pC common-mode
+       step
+   * - L
+     - In a CHOP-low half BN and BP fall by Vx. The charge that moves their
+       pin and board capacitance bypasses Rx, and BYP used to return it
+       through E2 and ground, again outside Rx. With 6 pF on each pin this is
+       about 1.2 pC, 0.08% of a 1.56 nC half at 1 uA.
+     - serious
+     - The chopper has separate E1 and E2 controls. At cycle 0 the E2 side
+       opens while BYP closes (BYP goes through a kit delay cell, so it closes
+       after the E2 switch opens), and the E1 side opens at cycle 1. The loop
+       nodes then relax to ground through Rx, so each half's charge returns
+       through the sensor.
+     - imbalance, Rx = Rref = 100 kohm with 5 pF on every pin
+
+Figures for the serious findings
+--------------------------------
+
+All figures are from the schematic netlists, run by ``signoff run
+signoff/julion.toml``, except where a development deck is named.
+
+* A and K (ofa_loop, Rref 10 kohm and 1 Mohm, both chop states, three
+  corners): the worst phase margins are 75.3 degrees (pfet loop) and 76.2
+  degrees (nfet loop), both at ff_1v98_70C and 1 Mohm. The common-mode loop of
+  R1 and R2 crosses at 6.5 kHz to 8.8 kHz. A 1 pC common-mode step settles in
+  1 us to 9 us at 10 kohm with 2% to 3% overshoot, and in 67 us to 78 us at
+  1 Mohm with one undershoot lobe of 9% to 25% and no ringing.
+* B (imbalance, tt_1v80_27C, Rx = Rref = 100 kohm): each half carries
+  1.420 nC in the CHOP-high and -1.419 nC in the CHOP-low direction (sample 1).
+  With mismatch the charge imbalance is 0.003% to 0.23% over 10 samples, so
+  the row is not met and stands in signoff/pending. The start-up loss of one
+  half, measured in a development deck that opens BYP with Rx = Rref, was
+  1.28% in both halves at 100 kohm (1.83% and 1.85% at 10 kohm). The half
+  charge of 1.42 nC against 1.55 nC for the loop current times the 51-cycle
+  drive shows a larger loss in the whole circuit, which is not explained yet.
+  The startup bench's first measurement from discharged C1, C2 and C3 is
+  within 0.004% to 0.026% at the three corners.
+* C (ofa_loop, ss_1v62_0C): the OTA tails keep 0.44 V (pfet OFA, VREFH
+  0.70 V) and 0.54 V (nfet OFA) across them.
+* D (function, ff_1v98_70C, Rx = 50 kohm): over the first chop period after
+  the IA reset the summing nodes move by 0.1 uV differentially and 240 uV in
+  common mode. The noise bench gives 7.3 to 8.9 uVrms without the reset's
+  kT/C, which cancels in S_high - S_low.
+* E (ia_loop, three corners): the open-loop gain is 92.9 dB to 95.4 dB at
+  both ends of the +-0.2 V swing, and the closed-loop gains for 10 mV and
+  100 mV inputs are 3.9991 to 3.9995 and agree within 0.005%.
+* F (function, Rx = 50 kohm): I(Rref) - I(Rx) at the STROBEs is 5 pA to 28 pA
+  at tt_1v80_27C and 12 pA to 60 pA at ff_1v98_70C, against 0.2 nA. The IA
+  mux alone leaks 0.30 nA into SENSEP at ff_1v98_70C with SENSEP at -0.12 V
+  in a development deck (doc/notes/ia.md); that current does not flow through
+  Rx's loop, and the function bench's ratio error at ff is 0.015% to 0.023%.

@@ -1,0 +1,102 @@
+# Julion
+
+Julion is a microwatt conductivity front end on SKY130 for a wearable sweat monitor. Two operational floating amplifiers (OFAs), each a current-mirror OTA driving one pass device whose source and drain are its two outputs, drive a DC-free bipolar current through a grounded electrode pair and the user's reference resistor Rref. The current is VEX / Rref (100 nA to 10 uA) and is chopped every 1.95 ms, so the electrodes see no net charge. A capacitively coupled instrumentation amplifier (IA, gain 4) gives one differential sample per half period for each of three phases, and the host computes Rx = Rref (Vx - Voff) / (Vref - Voff). A SystemVerilog sequencer runs the phases, the chopper, the reset switches of the off-chip capacitors and a test mode with an on-chip 50/100 kohm pair. The design follows Q. Jia, X. Li and G. C. M. Meijer, "A Self-Adaptive Front-End for Grounded Conductivity Sensors in Liquid-Monitoring Applications", sections II and III.
+
+## Block diagram
+
+```
+             VDD --K1--+ BP                           VREFH      VREFL   (bias: IBIAS mirror,
+                       |                                |          |      VREFL/VREFH followers, VCM)
+                  C3  ===  220 nF                  ofa_pfet   ofa_nfet
+                       |                                |          |
+             VSS --K3--+ BN      BP -[pfet pass]- RREF1 -- Rref -- RREF2 -[nfet pass]- N
+                       |                                                              |
+                       +------ chopper: CHA (N-E1, BN-E2), CHB (N-E2, BN-E1), BYP (N-BN)
+                                  |                              |
+                     VSS --K2-- E1 -- C1 1 uF -- X -- Rx -- G -- C2 1 uF -- E2 --K4-- VSS
+
+  ia_mux: SENSEP/SENSEN, RREF1/RREF2 (swapped in CHOP-low halves), test pair --> ia (gain 4) --> OUTP, OUTN
+  julion_sequencer (RTL) --> sky130_fd_sc_hd buffers --> every switch; STROBE, CHOP, PHASE[1:0] to pins
+```
+
+## Results
+
+Every figure comes from `signoff run signoff/julion.toml` on the schematic netlists (xschem leaf cells, SPICE levels above, the RTL in d_cosim), with the bench and corner named. Nothing is drawn or extracted yet, and the model, the sequencer bench and the flow are not built, so signoff/pending lists them.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Ratio error, Rx = 50 kohm, typical | at most 0.25% | 0.022% | function, tt_1v80_27C |
+| Ratio error, Rx 10 to 100 kohm, Rref 100 kohm | at most 0.25% (stretch 0.05%) | 0.012% to 0.053% (worst 0.053%) | function, all three corners |
+| Ratio error of the first measurement after reset, discharged capacitors | at most 0.25% | 0.004% to 0.026% | startup, all three corners |
+| Offset before calibration, input-referred | reported | 0.0015 uV (no mismatch); -4.2 to 3.4 uV in test mode with mismatch | function, tt_1v80_27C; testmode, 10 samples |
+| Supply current, Rref = 100 kohm | at most 18 uA (stretch 10 uA) | 5.96 uA | function, tt_1v80_27C |
+| Charge imbalance, 20 chop periods, mismatch | at most 0.1% | 0.003% to 0.23%, **not met** | imbalance, tt_1v80_27C, 10 samples |
+| OFA phase margin, pfet pass device | at least 55 deg | 75.3 deg worst | ofa_loop, all corners, Rref 10 kohm and 1 Mohm, both chop states |
+| OFA phase margin, nfet pass device | at least 55 deg | 76.2 deg worst | ofa_loop, as above |
+| Test-mode ratio, mismatch | 0.4975 to 0.5025 | 0.49915 to 0.50008 | testmode, tt_1v80_27C, 10 samples |
+| Input-referred noise, 10 Hz to 10 kHz | at most 10 uVrms | 7.3 to 8.9 uVrms | noise, all corners (.noise estimate) |
+| IA differential phase margin | at least 55 deg | 88.5 deg worst | ia_loop, all corners |
+| IA common-mode phase margin | at least 55 deg | 65.3 deg worst | ia_loop, all corners |
+| Model against transistors | at most 0.1 pp | not built | |
+| Sequencer bench, reset test, flow slack and routing | | not built | |
+
+The OFA rows ask for the extracted layout. These margins are on the schematic until the excitation core is drawn.
+
+## Use
+
+On a fresh machine with the tools below:
+
+```
+make run      # netlists the cells, compiles the RTL and runs the function bench at tt_1v80_27C, Rx = 50 kohm
+make check    # builds everything, runs the unit tests and `signoff run signoff/julion.toml`
+```
+
+`make run` prints, among others, `rx_measured_ohm` (the host's Rx from the three phases), `ratio_error_pct`, `offset_uv`, `supply_ua`, the loop current at every STROBE (`iloop_na`) and I(Rref) - I(Rx) at every STROBE (`loop_mismatch_pa`). `.ci/run` checks the tools, installs pytest, calls `make check` and ends with a line of counts.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V, 0 C to 70 C |
+| VEX | input | excitation reference, 100 mV above VSS |
+| IBIAS | input | 500 nA bias current, sunk by the IP (pin near 0.67 V) |
+| CLK | input | 32.768 kHz clock |
+| RST_N | input | asynchronous reset, active low |
+| TEST | input | test mode with the on-chip pair |
+| RREF1, RREF2 | analog | reference resistor, 10 kohm to 1 Mohm |
+| BP, BN | analog | storage capacitor C3, 220 nF |
+| E1, E2 | analog | isolation capacitors C1 and C2, 1 uF, to the floating and grounded electrodes |
+| SENSEP, SENSEN | analog | sense inputs at the floating and grounded electrodes |
+| OUTP, OUTN | analog | IA output, differential gain 4, common mode VDD/2, 5 pF each |
+| STROBE | output | high for one cycle before the host samples OUTP - OUTN at its falling edge |
+| PHASE1, PHASE0 | output | 0 offset, 1 reference, 2 sensor |
+| CHOP | output | direction of the current in this half period |
+
+## Sequence
+
+A half period is 64 clock cycles. BYP closes at cycle 0 while the E2 side of the chopper opens, so the charge on BP and BN returns through the sensor, and the E1 side opens at cycle 1. K3 (cycles 2 to 10), K1 (3 to 9), K4 (8 to 10) and K2 (9) recharge C3 and clamp E1 and E2. The chopper closes for the new half at cycle 12, BYP opens at 13 and STROBE is high in cycle 62. The IA is reset from cycle 2 to 10 before each CHOP-high half only. Each phase lasts two chop periods, and the host takes (S_high - S_low) / 2 of the second one. A whole measurement is 6 chop periods (23.4 ms). TEST is synchronised and acts only in the dead time before a CHOP-high half. While it is high, K1 and K3 stay closed and K2 and K4 open.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| xschem 3.4 | leaf-cell schematics, netlisted by `make netlists` |
+| ngspice 45 with d_cosim and Icarus Verilog's libvvp | every bench; the RTL runs inside the whole-circuit benches |
+| Icarus Verilog 13, Yosys with read_slang | RTL compile and synthesis check |
+| sky130A in $PDK_ROOT | device models and the sky130_fd_sc_hd buffers |
+| Python 3 with pytest | the three-signal calibration of the strobe samples and its tests |
+| `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is listed in signoff/pending |
+
+The kit's sky130_fd_sc_hd SPICE netlist gives its transistors no junction areas. It is used as the kit ships it, so the switch drivers are simulated without drain and source junctions.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem leaf cells: bias, ofa_pfet, ofa_nfet, chopper, reset_switches, test_pair, ia_mux, ia |
+| spice/ | excitation_core and julion_fe, hand-written SPICE |
+| rtl/ | julion_sequencer.sv |
+| benches/ | ngspice decks, the board include and the calibration script |
+| signoff/ | julion.toml, the locked limits and the pending list |
+| doc/ | design review and design notes |
+| tests/ | unit tests and their cases |
