@@ -134,8 +134,11 @@ signoff/julion.toml``, except where a development deck is named.
 * E (ia_loop, three corners): the open-loop gain is 92.9 dB to 95.4 dB at
   both ends of the +-0.2 V swing, and the closed-loop gains for 10 mV and
   100 mV inputs are 3.9991 to 3.9995 and agree within 0.005%.
-* F (function, Rx = 50 kohm): I(Rref) - I(Rx) at the STROBEs is 5 pA to 28 pA
-  at tt_1v80_27C and 12 pA to 60 pA at ff_1v98_70C, against 0.2 nA. The IA
-  mux alone leaks 0.30 nA into SENSEP at ff_1v98_70C with SENSEP at -0.12 V
-  in a development deck (doc/notes/ia.md); that current does not flow through
-  Rx's loop, and the function bench's ratio error at ff is 0.015% to 0.023%.
+* F (function, all corners, Rx = 10 kohm to 100 kohm): I(Rref) - I(Rx) at
+  the STROBEs is 4 pA to 40 pA at tt_1v80_27C and ss_1v62_0C, and up to
+  200 pA at ff_1v98_70C with Rx = 100 kohm, which uses the whole 0.2 nA
+  budget. The IA mux alone leaks 0.30 nA into SENSEP at ff_1v98_70C with
+  SENSEP at -0.12 V in a development deck (doc/notes/ia.md), and that current
+  flows through Rx. The ratio error at that corner is still 0.023%, but the
+  clamp to 0.15 V that the plan holds in reserve is the next step if the
+  leakage grows with mismatch or layout.
