@@ -128,7 +128,8 @@ signoff/julion.toml``, except where a development deck is named.
 * C (ofa_loop, ss_1v62_0C): the OTA tails keep 0.44 V (pfet OFA, VREFH
   0.70 V) and 0.54 V (nfet OFA) across them.
 * D (function, ff_1v98_70C, Rx = 50 kohm): over the first chop period after
-  the IA reset the summing nodes move by 0.1 uV differentially and 240 uV in
+  the IA reset the summing nodes move by at most 0.1 uV differentially (the
+  resolution of the printed node voltages) and by 240 uV in
   common mode. The noise bench gives 7.3 to 8.9 uVrms without the reset's
   kT/C, which cancels in S_high - S_low.
 * E (ia_loop, three corners): the open-loop gain is 92.9 dB to 95.4 dB at
