@@ -59,7 +59,7 @@ make check    # builds everything, runs the unit tests and `signoff run signoff/
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V, 0 C to 70 C |
 | VEX | input | excitation reference, 100 mV above VSS |
-| IBIAS | input | 500 nA bias current, sunk by the IP (pin near 0.67 V) |
+| IBIAS | input | 500 nA bias current, sunk by the IP (the pin sits at 0.62 V to 0.71 V over the corners in the bias development deck, doc/notes/bias.md) |
 | CLK | input | 32.768 kHz clock |
 | RST_N | input | asynchronous reset, active low |
 | TEST | input | test mode with the on-chip pair |
