@@ -9,7 +9,7 @@ PYTHON ?= python3
 
 all: build
 
-build: netlists rtl
+build: netlists rtl layout core-schematic
 
 netlists: $(NETLISTS)
 
@@ -44,3 +44,41 @@ run: build
 
 clean:
 	rm -rf build
+
+# EXCITATION CORE LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CELLS := ofa_pfet ofa_nfet chopper reset_switches
+
+.PHONY: layout core-schematic layout-plot
+
+layout: build/layout/excitation_core.gds
+
+# Magic's batch run ends with status 0 even after a Tcl error, so its log is read.
+build/layout/excitation_core.gds: layout/excitation_core.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^LAYOUT DONE' build/layout/magic.log && test -s $@ || \
+		{ grep -m1 -A3 '^LAYOUT FAILED' build/layout/magic.log || tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+
+# The drawn core carries its own parasitics, so the estimated wire loads are left out.
+core-schematic: build/core/excitation_core.spice
+
+build/core/excitation_core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/excitation_core.spice
+	@mkdir -p $(dir $@)
+	cat $(CORE_CELLS:%=build/xschem/%.spice) > $@.tmp
+	awk '/^\* ESTIMATED WIRE LOADS/ { skip = 1 } /^\.ends/ { skip = 0 } !skip' spice/excitation_core.spice >> $@.tmp
+	@grep -q '^\.ends excitation_core' $@.tmp || { echo "no .ends in $@"; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+layout-plot: doc/excitation_core_layout.png
+
+doc/excitation_core_layout.png: build/layout/excitation_core.gds layout/plot_layout.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# CROSSINGS
+# Kept out of check, because CI must not run the crossing corners.
+.PHONY: crossings
+crossings: build
+	$(PYTHON) crossings/run_crossings.py -j 2

@@ -2,10 +2,11 @@
 * The deck adds Rref, C1 to C3 and the sensor. G is the bench ground.
 
 * SUPPLY AND REFERENCES
+.param vex=0.1
 vsup sup 0 {vdd}
 rsup sup vdd 0.5
 cdec vdd 0 100n
-vvex vexs 0 0.1
+vvex vexs 0 {vex}
 rvex vexs vex 10k
 vbsup bsup 0 3.3
 iib bsup ibias 500n

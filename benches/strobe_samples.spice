@@ -14,13 +14,20 @@ end
 tran 1u $&tstop_s 0 2u uic
 
 let vdiff = v(outp) - v(outn)
+if board_probes
+* Echo prints six digits and meas keeps seven, which is 10 pA and 1 pA at
+* 1 uA, so I(Rref) - I(Rx) is measured on its own waveform, with I(Rx) taken
+* in the direction of CHOP.
+  let ihigh = i(vrref) - i(vrx)
+  let ilow = i(vrref) + i(vrx)
+end
 meas tran vtop max v(strobe)
 let vhalf = vtop / 2
 
 let k = 1
 while k <= 12
   let edge = k + first_strobe - 1
-  unlet tf sv cv p1 p0 ir ix
+  unlet tf sv cv p1 p0 ir ix leak
   meas tran tf when v(strobe)=$&vhalf fall=$&edge
   meas tran sv find vdiff at=$&tf
   meas tran cv find v(chop) at=$&tf
@@ -31,7 +38,13 @@ while k <= 12
   if board_probes
     meas tran ir find i(vrref) at=$&tf
     meas tran ix find i(vrx) at=$&tf
-    echo "strobe $&k $&tf $&sv $&chopbit $&phasenum $&ir $&ix"
+    if chopbit
+      meas tran leak find ihigh at=$&tf
+    else
+      meas tran leak find ilow at=$&tf
+    end
+    let leak = leak * 1e12
+    echo "strobe $&k $&tf $&sv $&chopbit $&phasenum $&ir $&ix $&leak"
   else
     echo "strobe $&k $&tf $&sv $&chopbit $&phasenum"
   end

@@ -7,13 +7,23 @@ import sys
 IA_GAIN = 4.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 STROBE_LINE = re.compile(
-    rf"^strobe (\d+) ({NUMBER}) ({NUMBER}) ([01]) ([0-3])(?: ({NUMBER}) ({NUMBER}))?\s*$")
-BOARD_LINE = re.compile(rf"^board rx_ohm ({NUMBER}) rref_ohm ({NUMBER})\s*$")
+    rf"^strobe (\d+) ({NUMBER}) ({NUMBER}) ([01]) ([0-3])(?: ({NUMBER}) ({NUMBER}) ({NUMBER}))?\s*$")
+BOARD_LINE = re.compile(rf"^board rx_ohm ({NUMBER}) rref_ohm ({NUMBER}) vex_v ({NUMBER})\s*$")
 SUPPLY_LINE = re.compile(rf"^supply ({NUMBER})\s*$")
 
 
 class SampleError(ValueError):
     pass
+
+
+def check_difference(record, line):
+    """The deck's I(Rref) - I(Rx) must agree with the two printed currents."""
+    direction = 1 if record["chop"] else -1
+    printed = record["i_rref"] - direction * record["i_rx"]
+    # Half a unit in the sixth printed digit of each figure
+    resolution = 5e-6 * (abs(record["i_rref"]) + abs(record["i_rx"]) + abs(record["difference"])) + 1e-15
+    if abs(record["difference"] - printed) > resolution:
+        raise SampleError(f"current difference does not match the currents: {line!r}")
 
 
 def parse_log(text, board_probes=True):
@@ -26,7 +36,7 @@ def parse_log(text, board_probes=True):
             match = BOARD_LINE.match(line)
             if not match:
                 raise SampleError(f"garbled board line: {line!r}")
-            board = (float(match[1]), float(match[2]))
+            board = (float(match[1]), float(match[2]), float(match[3]))
         elif line.startswith("strobe"):
             match = STROBE_LINE.match(line)
             if not match:
@@ -43,6 +53,8 @@ def parse_log(text, board_probes=True):
             if board_probes:
                 record["i_rref"] = float(match[6])
                 record["i_rx"] = float(match[7])
+                record["difference"] = float(match[8]) * 1e-12
+                check_difference(record, line)
             records.append(record)
         elif line.startswith("supply"):
             match = SUPPLY_LINE.match(line)
@@ -85,13 +97,31 @@ def calibrate(records):
     return (v_x - v_off) / (v_ref - v_off), v_off
 
 
+def worst(values):
+    """Value of largest magnitude, with its sign."""
+    return max(values, key=abs)
+
+
+def loop_figures(records, rref, vex):
+    """Worst loop-current error against VEX / Rref, and worst I(Rref) - I(Rx)."""
+    if rref <= 0 or vex <= 0:
+        raise SampleError(f"board values out of range: rref {rref}, vex {vex}")
+    nominal = vex / rref
+    errors = [(record["i_rref"] / nominal - 1) * 100 for record in records]
+
+    # I(Rx) follows CHOP, so a current in the wrong direction shows as a large leakage.
+    leakage = max(abs(record["difference"]) for record in records)
+    return worst(errors), leakage
+
+
 def figures(text, board_probes=True):
-    _, records, supply = parse_log(text, board_probes)
+    board, records, supply = parse_log(text, board_probes)
     ratio, v_off = calibrate(records)
     if not board_probes:
         return [f"ratio = {ratio:.8g}", f"offset_uv = {v_off / IA_GAIN * 1e6:.6g}"]
 
-    (rx, rref), _, _ = parse_log(text)
+    rx, rref, vex = board
+    iloop_error, leakage = loop_figures(records, rref, vex)
     rx_measured = rref * ratio
     error_pct = (rx_measured / rx - 1) * 100
     lines = [
@@ -101,11 +131,12 @@ def figures(text, board_probes=True):
         f"rx_measured_ohm = {rx_measured:.8g}",
         f"offset_uv = {v_off / IA_GAIN * 1e6:.6g}",
         f"supply_ua = {-supply * 1e6:.6g}",
+        f"iloop_error_pct = {iloop_error:.6g}",
+        f"loop_leakage_pa = {leakage * 1e12:.6g}",
     ]
     for record in records:
         lines.append(f"iloop_na = {record['i_rref'] * 1e9:.6g}")
-        mismatch = record["i_rref"] - abs(record["i_rx"])
-        lines.append(f"loop_mismatch_pa = {mismatch * 1e12:.6g}")
+        lines.append(f"loop_mismatch_pa = {record['difference'] * 1e12:.6g}")
     return lines
 
 

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second review of the plan
-added cases K and L. Each row gives the failing case, its severity, the fix (or
+added cases K and L. The review of the first whole circuit added cases M to R. Each row gives the failing case, its severity, the fix (or
 the reason for none) and the test or run that covers it. Figures are from the
 schematic netlists at tt_1v80_27C unless a corner is named, and each names the
 bench that made it.
@@ -56,8 +56,10 @@ bench that made it.
      - serious
      - Switches that carry only loop current are small. Longer channels leak
        more in the kit's models at +0.12 V, so they are 0.55/0.15
-       (doc/notes/chopper.md).
-     - function prints I(Rref) - I(Rx) at every STROBE
+       (doc/notes/chopper.md). The IA mux switches use the 0.18 um bin,
+       which leaks least (doc/notes/ia.md).
+     - function prints I(Rref) - I(Rx) at every STROBE and the worst of them
+       as loop_leakage_pa
    * - G
      - TEST changing in a drive half pushes charge through the sensor.
      - minor
@@ -102,6 +104,59 @@ bench that made it.
        nodes then relax to ground through Rx, so each half's charge returns
        through the sensor.
      - imbalance, Rx = Rref = 100 kohm with 5 pF on every pin
+   * - M
+     - Each OFA's OTA was a one-stage current-mirror OTA whose output
+       branches copied a quarter of the pair current through single
+       weak-inversion fingers. The copies set the gain-bandwidth match
+       (charge imbalance up to 0.23%), the offset (loop current up to 8% off)
+       and most of the excitation noise.
+     - serious
+     - Two-stage Miller OTA in both OFAs: pfet_01v8_lvt pair with a 1:1
+       mirror, tail from a matched bias-cell output, non-inverting second
+       stage, nested Miller from the pass drain (CM1 with a nulling resistor
+       to the first-stage output, CM2 to the gate) (doc/notes/ofa.md).
+     - imbalance (10 mismatch samples), ofa_loop on the extracted core at
+       every corner, function prints iloop_error_pct
+   * - N
+     - The closed excitation loop put 93.7 uVrms on the sensor at
+       Rx = Rref = 100 kohm, which scatters each reading's ratio by about
+       0.09% rms.
+     - serious
+     - The new OTA halves the noise. The 30 uV budget is not met, because
+       the second stage's current is held at about 6 nA by the stability of
+       the inner loop at 1 Mohm (three versions in doc/notes/ofa.md). Listed
+       in signoff/pending.
+     - excitation_noise (.noise estimate, every corner), rows
+       excitation_noise and ratio_noise
+   * - O
+     - No row held the loop current to VEX / Rref, so an excitation far off
+       passed every relative row.
+     - moderate
+     - The function bench prints iloop_error_pct, and the row loop_current
+       holds it within 3% at every corner.
+     - function, every corner
+   * - P
+     - The IA mux changed its pair at cycle 0, while the E1 side of the
+       chopper was still closed.
+     - minor
+     - The pair changes at cycle 2, after both chopper sides are open.
+     - imbalance prints each half's drive and dead-time charge
+   * - Q
+     - The IA mux leaked 0.30 nA into SENSEP at ff_1v98_70C with SENSEP at
+       -0.12 V, against 0.2 nA for every leak together.
+     - moderate
+     - Every mux switch is L = 0.18 um, the bin that leaks least, and the
+       sensor pair is 1/0.18 (doc/notes/ia.md). The clamp of K2 and K4 to
+       0.15 V was not needed.
+     - function prints loop_leakage_pa, and the row loop_leakage holds it
+       within 200 pA at every corner
+   * - R
+     - The dead-time return differs between the halves (+1.5 pC and
+       -2.6 pC), and only one of its causes moves with mismatch.
+     - minor
+     - None beyond M, while the imbalance stays well inside its row.
+     - imbalance prints each half's drive charge, dead-time charge and
+       drive loss against that sample's own loop current
 
 Figures for the serious findings
 --------------------------------
@@ -136,10 +191,10 @@ signoff/julion.toml``, except where a development deck is named.
   both ends of the +-0.2 V swing, and the closed-loop gains for 10 mV and
   100 mV inputs are 3.9991 to 3.9995 and agree within 0.005%.
 * F (function, all corners, Rx = 10 kohm to 100 kohm): I(Rref) - I(Rx) at
-  the STROBEs is 4 pA to 40 pA at tt_1v80_27C and ss_1v62_0C, and up to
-  200 pA at ff_1v98_70C with Rx = 100 kohm, which uses the whole 0.2 nA
-  budget. The IA mux alone leaks 0.30 nA into SENSEP at ff_1v98_70C with
-  SENSEP at -0.12 V in a development deck (doc/notes/ia.md), and that current
-  flows through Rx. The ratio error at that corner is still 0.023%, but the
-  clamp to 0.15 V that the plan holds in reserve is the next step if the
-  leakage grows with mismatch or layout.
+  the STROBEs is 4 pA to 40 pA at tt_1v80_27C and ss_1v62_0C. At
+  ff_1v98_70C it reached 200 pA with Rx = 100 kohm, the whole 0.2 nA budget,
+  because the IA mux leaked up to 0.30 nA into SENSEP at -0.12 V. With every
+  mux switch at L = 0.18 um (doc/notes/ia.md) the worst difference
+  (loop_leakage_pa) at ff_1v98_70C is 28 pA, 35 pA and 134 pA at Rx =
+  10 kohm, 31.6 kohm and 100 kohm. The clamp to 0.15 V that the plan holds in
+  reserve is the next step if the leakage grows with mismatch or layout.

@@ -46,6 +46,7 @@ module julion_sequencer #(
   // DEAD-TIME EVENTS
   localparam int C_CHOP_OPEN = 1;
   localparam int C_K3_ON = 2;
+  localparam int C_MUX = 2;  // IA mux takes the new pair
   localparam int C_K1_ON = 3;
   localparam int C_K4_ON = 8;
   localparam int C_K2_ON = 9;
@@ -200,7 +201,9 @@ module julion_sequencer #(
       // One reset per chop period, before the CHOP-high half.
       ia_rst <= dir_n && dead_k3;
 
-      {n_sns, n_ref, n_refx, n_tref, n_trefx, n_tsns} <= pair;
+      // The negative side keeps the last pair until both chopper sides are
+      // open, so its input capacitance does not move charge through the sensor.
+      if (cycle_n >= CW'(C_MUX)) {n_sns, n_ref, n_refx, n_tref, n_trefx, n_tsns} <= pair;
       {p_sns, p_ref, p_refx, p_tref, p_trefx, p_tsns} <= pos_on ? pair : 6'b000000;
       short_in <= !pos_on;
 

@@ -7,7 +7,7 @@
 
 * ANALOG
 xbias VDD VSS IBIAS VEX VREFH VREFL VCM IB_OFAP IB_OFAN IB_IA bias
-xcore VDD VSS IB_OFAP IB_OFAN VREFH VREFL BP BN RREF1 RREF2 E1 E2
+xcore VDD VSS IB_OFAP IB_OFAN VREFH VREFL RREF1 RREF2 BP BN RREF1 RREF2 E1 E2
 + K1_N K2 K3 K4 CHA_E1 CHA_E2 CHB_E1 CHB_E2 BYP excitation_core
 xtest VSS RREF1 RREF2 E1 E2 TRP TRN TXP TXN TST test_pair
 xmux VSS INP INN SENSEP SENSEN RREF1 RREF2 TRP TRN TXP TXN

@@ -1,20 +1,21 @@
 # Julion
 
-Julion is a microwatt conductivity front end on SKY130 for a wearable sweat monitor. Two operational floating amplifiers (OFAs), each a current-mirror OTA driving one pass device whose source and drain are its two outputs, drive a DC-free bipolar current through a grounded electrode pair and the user's reference resistor Rref. The current is VEX / Rref (100 nA to 10 uA) and is chopped every 1.95 ms, so the electrodes see no net charge. A capacitively coupled instrumentation amplifier (IA, gain 4) gives one differential sample per half period for each of three phases, and the host computes Rx = Rref (Vx - Voff) / (Vref - Voff). A SystemVerilog sequencer runs the phases, the chopper, the reset switches of the off-chip capacitors and a test mode with an on-chip 50/100 kohm pair. The design follows Q. Jia, X. Li and G. C. M. Meijer, "A Self-Adaptive Front-End for Grounded Conductivity Sensors in Liquid-Monitoring Applications", sections II and III.
+Julion is a microwatt conductivity front end on SKY130 for a wearable sweat monitor. Two operational floating amplifiers (OFAs), each a two-stage Miller OTA driving one pass device whose source and drain are its two outputs, drive a DC-free bipolar current through a grounded electrode pair and the user's reference resistor Rref. The current is VEX / Rref (100 nA to 10 uA) and is chopped every 1.95 ms, so the electrodes see no net charge. A capacitively coupled instrumentation amplifier (IA, gain 4) gives one differential sample per half period for each of three phases, and the host computes Rx = Rref (Vx - Voff) / (Vref - Voff). A SystemVerilog sequencer runs the phases, the chopper, the reset switches of the off-chip capacitors and a test mode with an on-chip 50/100 kohm pair. The design follows Q. Jia, X. Li and G. C. M. Meijer, "A Self-Adaptive Front-End for Grounded Conductivity Sensors in Liquid-Monitoring Applications", sections II and III.
 
 ## Block diagram
 
 ```
              VDD --K1--+ BP                           VREFH      VREFL   (bias: IBIAS mirror,
                        |                                |          |      VREFL/VREFH followers, VCM)
-                  C3  ===  220 nF                  ofa_pfet   ofa_nfet
-                       |                                |          |
+                  C3  ===  220 nF                  ofa_pfet   ofa_nfet   two-stage Miller OTA each,
+                       |                              |  ^       |  ^     nested Miller from the pass drain
              VSS --K3--+ BN      BP -[pfet pass]- RREF1 -- Rref -- RREF2 -[nfet pass]- N
-                       |                                                              |
+                       |                       (FBP senses RREF1, FBN senses RREF2)   |
                        +------ chopper: CHA (N-E1, BN-E2), CHB (N-E2, BN-E1), BYP (N-BN)
                                   |                              |
                      VSS --K2-- E1 -- C1 1 uF -- X -- Rx -- G -- C2 1 uF -- E2 --K4-- VSS
 
+  excitation_core (drawn): both OFAs with their pass devices, the chopper and K1 to K4
   ia_mux: SENSEP/SENSEN, RREF1/RREF2 (swapped in CHOP-low halves), test pair --> ia (gain 4) --> OUTP, OUTN
   julion_sequencer (RTL) --> sky130_fd_sc_hd buffers --> every switch; STROBE, CHOP, PHASE[1:0] to pins
 ```
@@ -51,7 +52,7 @@ make run      # netlists the cells, compiles the RTL and runs the function bench
 make check    # builds everything, runs the unit tests and `signoff run signoff/julion.toml`
 ```
 
-`make run` prints, among others, `rx_measured_ohm` (the host's Rx from the three phases), `ratio_error_pct`, `offset_uv`, `supply_ua`, the loop current at every STROBE (`iloop_na`) and I(Rref) - I(Rx) at every STROBE (`loop_mismatch_pa`). `.ci/run` checks the tools, installs pytest, calls `make check` and ends with a line of counts.
+`make run` prints, among others, `rx_measured_ohm` (the host's Rx from the three phases), `ratio_error_pct`, `offset_uv`, `supply_ua`, the loop current at every STROBE (`iloop_na`), its worst error against VEX / Rref with its sign (`iloop_error_pct`), I(Rref) - I(Rx) at every STROBE (`loop_mismatch_pa`) and the largest magnitude of that difference (`loop_leakage_pa`). `.ci/run` checks the tools, installs pytest, calls `make check` and ends with a line of counts.
 
 ## Ports
 
@@ -74,7 +75,7 @@ make check    # builds everything, runs the unit tests and `signoff run signoff/
 
 ## Sequence
 
-A half period is 64 clock cycles. BYP closes at cycle 0 while the E2 side of the chopper opens, so the charge on BP and BN returns through the sensor, and the E1 side opens at cycle 1. K3 (cycles 2 to 10), K1 (3 to 9), K4 (8 to 10) and K2 (9) recharge C3 and clamp E1 and E2. The chopper closes for the new half at cycle 12, BYP opens at 13 and STROBE is high in cycle 62. The IA is reset from cycle 2 to 10 before each CHOP-high half only. Each phase lasts two chop periods, and the host takes (S_high - S_low) / 2 of the second one. A whole measurement is 6 chop periods (23.4 ms). TEST is synchronised and acts only in the dead time before a CHOP-high half. While it is high, K1 and K3 stay closed and K2 and K4 open.
+A half period is 64 clock cycles. BYP closes at cycle 0 while the E2 side of the chopper opens, so the charge on BP and BN returns through the sensor, and the E1 side opens at cycle 1. K3 (cycles 2 to 10), K1 (3 to 9), K4 (8 to 10) and K2 (9) recharge C3 and clamp E1 and E2. The chopper closes for the new half at cycle 12, BYP opens at 13 and STROBE is high in cycle 62. The IA inputs are shorted from cycle 0 and move to the new half's pair at cycle 2, once both chopper sides are open. The IA is reset from cycle 2 to 10 before each CHOP-high half only. Each phase lasts two chop periods, and the host takes (S_high - S_low) / 2 of the second one. A whole measurement is 6 chop periods (23.4 ms). TEST is synchronised and acts only in the dead time before a CHOP-high half. While it is high, K1 and K3 stay closed and K2 and K4 open.
 
 ## Tools
 
@@ -83,7 +84,9 @@ A half period is 64 clock cycles. BYP closes at cycle 0 while the E2 side of the
 | xschem 3.4 | leaf-cell schematics, netlisted by `make netlists` |
 | ngspice 45 with d_cosim and Icarus Verilog's libvvp | every bench; the RTL runs inside the whole-circuit benches |
 | Icarus Verilog 13, Yosys with read_slang | RTL compile and synthesis check |
-| sky130A in $PDK_ROOT | device models and the sky130_fd_sc_hd buffers |
+| sky130A in $PDK_ROOT | device models, Magic's device generators and the sky130_fd_sc_hd buffers |
+| Magic 8.3 and netgen | drawing the excitation core from layout/excitation_core.tcl, its extraction and LVS |
+| KLayout with its Python module ($PYTHON_EXE) | the kit's DRC deck, run by `signoff`, and the layout plot |
 | Python 3 with pytest | the three-signal calibration of the strobe samples and its tests |
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is listed in signoff/pending |
 
@@ -95,8 +98,10 @@ The kit's sky130_fd_sc_hd SPICE netlist gives its transistors no junction areas.
 |---|---|
 | cells/ | xschem leaf cells: bias, ofa_pfet, ofa_nfet, chopper, reset_switches, test_pair, ia_mux, ia |
 | spice/ | excitation_core and julion_fe, hand-written SPICE |
+| layout/ | the Magic script that draws the excitation core, and its plot script |
 | rtl/ | julion_sequencer.sv |
 | benches/ | ngspice decks, the board include and the calibration script |
-| signoff/ | julion.toml, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | julion.toml (whole front end, kind models), excitation_core.toml (drawn core, kind analog), the locked limits and the pending list |
+| crossings/ | the crossing corners and the script behind doc/crossings.md (`make crossings`, outside CI) |
+| doc/ | design review, design notes, the crossing table and the layout plot |
 | tests/ | unit tests and their cases |

@@ -26,7 +26,22 @@ VCMI is made inside the cell from VCM by a pMOS follower and an nMOS follower (a
 
 ### Mux
 
-All switches are nfet_01v8 with L = 1 um and the body on VSS. The sensor pair (MPS, MNS) is 1.5 um wide, about 2.7 kohm near 0 V, for 0.9 uV of noise in the sensor phase. Every other switch is 0.42 um wide to limit leakage from R1, R2 and SENSEP.
+All switches are nfet_01v8 with L = 0.18 um and the body on VSS. The sensor pair (MPS, MNS) is 1 um wide, about 1.3 kohm near 0 V at ss_1v62_0C. Every other switch is 0.42 um wide, about 80 kohm at 0.7 V at ss_1v62_0C, which settles the 4 pF input in about 1 us.
+
+The channel length is set by leakage. In a CHOP-low half SENSEP falls to -Vx (down to -0.12 V), and in the sensor phase INP follows it through MPS, so every open switch on INP sees up to +0.12 V between gate and source. In the kit's models the 0.18 um bin leaks a third or less of what L = 0.15 um or L = 1 um leaks at these widths:
+
+| W/L (um) | Leakage, ff_1v98_70C | On-resistance at 0 V, ss_1v62_0C | On-resistance at 0.7 V, ss_1v62_0C |
+|---|---|---|---|
+| 1.5/1 | 61 pA | 3.0 kohm | 19 kohm |
+| 0.42/1 | 51 pA | 12.6 kohm | 77 kohm |
+| 0.42/0.15 | 59 pA | 3.4 kohm | 128 kohm |
+| 1/0.15 | 161 pA | 1.1 kohm | 19 kohm |
+| 0.42/0.18 | 18 pA | 3.7 kohm | 78 kohm |
+| 1/0.18 | 17 pA | 1.3 kohm | 21 kohm |
+
+The leakage is for a single device with its source at -0.12 V, gate and body at 0 V and drain at 0.6 V. The on-resistance is at 10 mV across the switch with 1.62 V on the gate. These are the model's figures, and the bins must be checked against the extracted layout and silicon.
+
+The sequencer changes the pair at cycle 2 of the dead time, after both sides of the chopper are open, so the charge that the 8 pF of IA input takes from the new pair finds no path through the sensor.
 
 ## Results
 
@@ -34,18 +49,27 @@ Schematic, from `signoff sim signoff/julion.toml BENCH --corner CORNER` with the
 
 | Figure | tt_1v80_27C | ss_1v62_0C | ff_1v98_70C |
 |---|---|---|---|
-| pm_dm_deg | 99.2 | 108.5 | 88.5 |
+| pm_dm_deg | 99.0 | 108.4 | 88.4 |
 | pm_cm_deg | 75.4 | 84.1 | 65.3 |
 | aol_pos_db, aol_neg_db | 95.1 | 92.9 | 95.4 |
 | gain_10mv | 3.9995 | 3.9993 | 3.9995 |
-| gain_diff_pct | 0.0005 | 0.0050 | 0.0003 |
-| noise_uvrms | 7.93 | 7.33 | 8.88 |
+| gain_diff_pct | 0.0005 | 0.0049 | 0.0003 |
+| noise_uvrms | 7.90 | 7.30 | 8.85 |
 
-The noise at tt splits into 6.5 uV of OTA thermal noise, 3.5 uV of OTA flicker noise, 0.9 uV from the mux and 2.9 uV from the 50 kohm Rx itself. The thermal part is above its 4 uV share of the budget and the flicker part well below its 6 uV share. The total meets the specification's 10 uV.
+The noise at tt splits into 6.5 uV of OTA thermal noise, 3.5 uV of OTA flicker noise, 0.6 uV from the mux's sensor pair and 2.9 uV from the 50 kohm Rx itself. The thermal part is above its 4 uV share of the budget and the flicker part well below its 6 uV share. The total meets the specification's 10 uV.
 
 Supply current of the cell from VDD, including the 250 nA reference diode, is 3.73 uA at tt, 3.68 uA at ss and 3.79 uA at ff (mean over a held chop period).
 
 With the reset open for 3.8 ms at ff_1v98_70C the summing nodes drift together by 0.27 mV. The drift is common mode in the schematic. Its differential part under mismatch repeats in every phase and is removed with Voff.
+
+The function bench prints the worst |I(Rref) - I(Rx)| over its twelve STROBEs as loop_leakage_pa, with Rref = 100 kohm. The budget for every leak into SENSEP and the loop nodes together is 200 pA at ff_1v98_70C.
+
+| Excitation core | Rx = 10 kohm | Rx = 31.6 kohm | Rx = 100 kohm |
+|---|---|---|---|
+| Schematic | 28 pA | 35 pA | 134 pA |
+| Extracted layout | 22 pA | 30 pA | 134 pA |
+
+The worst case is the sensor phase of a CHOP-low half at Rx = 100 kohm, where SENSEP sits at -0.1 V. The offset phase of the same runs reads about 110 pA, so the mux adds about 24 pA in the sensor phase. The rest is mostly the open switches of the excitation core (K3 alone about 23 pA) and the test pair on BN and E1, and the displacement current of the pin capacitance. Before the change the schematic run read 200 pA.
 
 ## Failures met and their fixes
 
@@ -57,5 +81,6 @@ With the reset open for 3.8 ms at ff_1v98_70C the summing nodes drift together b
 - With a low-Vt output device the stage-1 outputs rose to VDD - 0.29 V at ff_1v98_70C, the loads left saturation and the gain fell to 72 dB. The output devices are now pfet_01v8.
 - The common-mode loop showed a second pole below 100 Hz. Output common mode reached the summing nodes through Cfb and the pair's tail, which had 0.28 V and little output resistance, and fed back with the wrong sign. Raising VCMI by 0.1 V (follower MSF at W/L 1/4) gave the tail 0.34 V and removed it.
 - A 100 mV input step put the amplifier into a sustained large-signal oscillation when each output sink carried 0.25 uA. The pMOS output device slewed up much faster than the sink pulled down, so the output common mode ran away. The sinks now carry 0.5 uA, and the tail went from 2.5 uA to 2 uA to stay inside 4 uA.
-- At ff_1v98_70C with SENSEP at -0.12 V (sensor phase, CHOP low) the mux leaked 0.37 nA into SENSEP with 1.5 um reference switches. Narrowing them to 0.42 um brought it to 0.30 nA, of which about 0.11 nA comes from R1 and R2 through the open reference switches and the rest from the INP node's junctions and the open test switches. This is still above the 0.2 nA loop leakage budget, and it is not met.
+- At ff_1v98_70C with SENSEP at -0.12 V (sensor phase, CHOP low) the mux leaked 0.37 nA into SENSEP with 1.5 um reference switches, and 0.30 nA once they were narrowed to 0.42 um. The budget is 0.2 nA for every leak into SENSEP and the loop nodes together, and the function bench read 200 pA between I(Rref) and I(Rx) at Rx = 100 kohm. Almost all of the mux's share was subthreshold current of the six open switches on INP (23 pA to 27 pA each at L = 1 um), which reaches SENSEP through the closed sensor switch. The junctions of INP gave less than 10 pA. Longer channels leak more in this kit, but the 0.18 um bin leaks about a third as much as L = 1 um, so every switch is now L = 0.18 um and the sensor pair went from 1.5/1 to 1/0.18. In a development deck with SENSEP at -0.1 V, R1 at 0.41 V and R2 at 0.31 V the leakage into SENSEP fell from 149 pA to 37 pA in the sensor phase, from 29 pA to 5 pA in the offset phase and from 32 pA to 7 pA in the reference phase.
+- After the change to L = 0.18 um the function bench at ss_1v62_0C with Rx = 10 kohm read a ratio error of 0.103%, against 0.045% with the old switches, which missed the 0.05% stretch goal. The IA inputs at the reference-phase STROBEs were the same in both runs to 1 uV, and the difference sat in the output of the reference phase's CHOP-high half, so it was charge on the floating summing nodes. The simulator keeps that charge only to its relative tolerance, 1e-3 by default, and every change of the transient moves it. With reltol = 1e-5 the two versions read 0.0076% and 0.0068%, and the CHOP-high and CHOP-low reference samples agree within 30 uV. That run takes 490 s instead of 230 s. The whole-circuit benches still use the default tolerance, so their ratio errors carry up to about 0.1% of simulator error.
 - The small-signal runs of ia_loop failed to converge under the compatibility mode that signoff selects when the held-charge branches used 1 mohm. With 1 kohm in series with each 1e14 H inductor they converge at every corner.

@@ -1,62 +1,69 @@
 # Operational floating amplifiers
 
-Each OFA is a current-mirror OTA whose output is the gate of one pass device. The Miller capacitor (CM, 2.05 pF MIM) and its series resistor (RZ, 111 kohm res_high_po) run from the pass device's drain D back to that gate. The pass device is therefore the second stage of a two-stage Miller amplifier, and the pin capacitance of R1 or R2 is its compensated load. ofa_pfet and ofa_nfet are the same schematic apart from the pass device, so both get the same gain-bandwidth and the same start-up loss.
+Each OFA is a two-stage Miller OTA driving one pass device, whose source S and drain D are the OFA's two outputs. ofa_pfet and ofa_nfet are the same schematic apart from the pass device, so both OTAs have the same gain-bandwidth and the two halves of a chop period lose the same charge when the sensor current starts.
 
-- Input pair: pfet_01v8_lvt 4/2 in its own well at the tail, 50 nA tail from IB (100 nA sunk by the bias cell).
-- Loads: nfet diodes of four 4/4 fingers. Each copy is one finger, so the output branches carry a quarter of the pair current (about 6 nA) and the first stage gives about 0.1 uS.
-- Output: both mirror paths are cascoded, with references VBN and VBP made from one 25 nA copy of IB. The gain from FB to the gate is about 80 dB.
-- Adaptive tail: two rectifiers compare I1 with 1.5 I2 and I2 with 1.5 I1. The excess, times 4, is added to the tail. Below about 15 mV of error the tail stays at 50 nA.
-- Pass devices: pfet_01v8 100/0.5 with its well at S, and nfet_01v8 6/1 with its body at S in a p-well over deep n-well.
+- Stage 1 is a pfet_01v8_lvt pair (20/2 in four fingers, weak inversion) with a 1:1 nfet_01v8 mirror load (16/16). FB drives the diode side, so FB to the stage-1 output n1 is non-inverting.
+- The 50 nA tail is one 2/20 pfet_01v8 unit beside the two units of the IB diode, which carries the 100 nA that the bias cell sinks. Long channels keep the tail mirror in strong inversion, because its match between the two OFAs sets the match of their gain-bandwidths.
+- Stage 2 is non-inverting. M5 (gate n1) pulls current from a pfet mirror (M6, M7) that drives the pass gate g up, and M8 (gate n2, the diode side) sinks current from g. M5 and M8 are the same size, so the stage has no systematic offset when n1 equals n2, and both halves move the gate the same way.
+- Compensation is nested Miller from the pass drain. CM1 (40 pF, four 10 pF MIM units, bottom plate on n1) with RZ (385 kohm, four res_high_po segments) runs from D to n1 around stage 2 and the pass device. CM2 (3 pF) runs from D to g around the pass device alone. The pin capacitance of R1 or R2 is the compensated load, so the common mode of R1 and R2 sees one integrator.
+- The pfet pass device is pfet_01v8 100/0.5 with its well at S (BP). The nfet pass device is nfet_01v8 6/1 with its body at S (N) in a p-well over deep n-well, so a step of N by Vx needs a gate step of Vx, as in the pfet OFA.
 
 | Port | ofa_pfet | ofa_nfet |
 |---|---|---|
 | VDD, VSS | supply | supply |
 | IB | diode-connected pfet, 100 nA sunk by the bias cell | same |
 | VREF | VREFH | VREFL |
-| FB | R1, the gate goes down when FB is below VREF | R2, the gate goes up when FB is above VREF |
+| FB | FBP, joined to R1 at the level above | FBN, joined to R2 |
 | S | BP | N |
 | D | R1 (RREF1) | R2 (RREF2) |
 
+FB is a port of its own in the excitation core, so the feedback senses the Rref pin apart from the current path and the ofa_loop bench can break each loop at a MOS gate.
+
 ## Results
 
-Schematic, benches/ofa_loop.sp with the bias, chopper and reset_switches cells, 9 pF and wire load on R1 and R2. Each range covers both chop states.
+Extracted excitation core, bias cell and IA from their schematics, benches named in each line.
 
 | Figure | tt_1v80_27C | ss_1v62_0C | ff_1v98_70C |
 |---|---|---|---|
-| pm_pfet_deg, Rref 10 kohm | 96.3 to 98.5 | 96.6 to 98.7 | 95.7 to 98.7 |
-| pm_nfet_deg, Rref 10 kohm | 96.7 to 97.3 | 97.2 to 97.3 | 97.0 to 97.2 |
-| pm_pfet_deg, Rref 1 Mohm | 77.2 to 88.5 | 78.8 to 88.3 | 75.3 to 88.8 |
-| pm_nfet_deg, Rref 1 Mohm | 77.0 to 84.1 | 78.6 to 84.6 | 76.2 to 84.2 |
-| cm_crossover_hz, 10 kohm | 8.2 k | 7.3 k | 8.8 k |
-| cm_crossover_hz, 1 Mohm | 7.2 k to 7.3 k | 6.5 k to 6.6 k | 7.8 k to 7.9 k |
-| vsd_tail_pfet_v | 0.90 | 0.44 | 1.40 |
-| vsd_tail_nfet_v | 0.99 | 0.54 | 1.50 |
-| cm_step_overshoot_pct, 1 Mohm | 9.4 to 21.2 | 8.7 to 20.1 | 11.0 to 24.7 |
-| cm_step_settle_us, 1 Mohm | 71 to 72 | 77 to 78 | 67 to 68 |
+| pm_pfet_deg, Rref 10 kohm | 82.5 to 94.6 | 82.5 to 94.8 | 81.9 to 93.9 |
+| pm_nfet_deg, Rref 10 kohm | 80.9 to 92.8 | 81.0 to 93.2 | 80.0 to 91.5 |
+| pm_pfet_deg, Rref 1 Mohm | 75.1 to 95.8 | 74.1 to 95.7 | 75.7 to 95.2 |
+| pm_nfet_deg, Rref 1 Mohm | 72.3 to 95.3 | 72.9 to 96.4 | 71.9 to 93.4 |
+| cm_crossover_hz, 10 kohm / 1 Mohm | 2.6 k / 3.9 k to 4.6 k | 2.4 k / 3.6 k to 4.5 k | 2.7 k / 4.1 k to 4.5 k |
+| cm_step_settle_us, 1 Mohm | 219 to 403 | 245 to 441 | 197 to 356 |
+| vsd_tail_pfet_v, vsd_tail_nfet_v (ofa_loop_bias, 10 kohm) | 0.97, 1.07 | 0.51, 0.61 | 1.48, 1.56 |
+| excitation_noise_uvrms (estimate) | 50.6 | 46.3 | 59.0 |
+| ratio_noise_pct (estimate) | 0.051 | 0.046 | 0.058 |
 
-The bias cell gives VREFH 0.70 V at ss_1v62_0C, which is the tail headroom case. Each cell draws 0.22 uA from VDD, the 100 nA of IB included.
+The margins come from ofa_loop (benches/core_loop.sp): the drawn core alone, both chop states, VREFH and VREFL from the bench through 300 kohm, 100 nA bias sinks, 9 pF and pin load on R1 and R2. ofa_loop_bias runs the same board with the real bias cell, whose VREFH of 0.70 V at ss_1v62_0C is the tail headroom case. The noise comes from excitation_noise, a .noise of the closed loop with the real bias cell, Rx = Rref = 100 kohm and the output at the sensor, so it is an estimate.
 
-The common-mode step (1 pC into each of R1 and R2) has no ringing. The Miller loop absorbs the charge within a few microseconds by moving the gates, and the OTAs then pull the gates back at their own bandwidth, which gives one undershoot lobe and a monotonic tail. The lobe is about Cm over the node capacitance for a small step (about 10% at 0.1 pC) and grows at 1 pC because the input pairs leave their linear range.
+A 1 pC common-mode step on R1 and R2 settles within 2% in about 15 us at 10 kohm with 3% overshoot. At 1 Mohm the pass devices carry 100 nA and the step is about 100 mV, so the loop leaves its linear range. The response has one undershoot lobe of 0.4 to 1.4 times the step, settles in 200 us to 440 us and stays below 0.6% of its peak between 600 us and 800 us (row cm_step_settling, at most 2%).
 
-The start-up loss of finding B was measured by opening BYP with Rx = Rref at the start of a drive half (tt, real cells): 1.28% in both halves at 100 kohm, 1.83% and 1.85% at 10 kohm, 1.18% at 1 Mohm. At ff_1v98_70C and 10 kohm the halves differ by 0.07 percentage points.
-
-## Common-mode loop of R1 and R2
-
-The plan's OTA (Miller capacitor and nulling resistor inside the OTA, 4.9 kHz, zero at 21 kHz, pfet pass device) was run first in the complete core. At Rref = 1 Mohm the common-mode break crossed at 14 kHz to 17 kHz with 36 to 44 degrees, and the pfet break read 44 degrees with a 17 dB resonance near 5 kHz. At 10 kohm it was fine. This confirms the review case: R1 and R2 are pass-device drains, so their common mode sees only capacitance, and each OTA integrating into it makes a double integrator. A single zero cannot serve both ends, because the pass gm moves by a factor of 50 between 100 nA and 10 uA.
-
-We moved the Miller capacitor to the pass device's drain. The node capacitance then sits inside the compensation, the common-mode loop is one integrator at the OTA's unity-gain frequency for every Rref, and the second pole is the pass device's gm over the node capacitance (about 12 kHz at 100 nA with the source degenerated by Rx, over 2 MHz at 10 uA).
+At tt_1v80_27C the excitation noise comes mostly from the two second stages (M5 and M8), then the mirror loads and the input pairs. The reference followers and Rx and Rref themselves give about 4 uV each.
 
 ## Failures met on the way
 
-- **Gain too low for the chop halves.** Driving the gate straight from a plain current-mirror OTA gave 40 dB. The gate sits Vx higher in one half than in the other, so the input error, and the loop current, differed by 0.4% to 0.7% between the halves. Cascoding both output paths raised the gain to about 80 dB, and the difference fell to 5 uV or less (0.005%).
-- **Systematic offset.** The uncascoded mirror copies ran at very different drain voltages and gave 14 mV of offset in both OFAs. The I1 path now uses a low-voltage cascode diode, so all copies see the same drain voltage (offset under 0.2 mV). Ratios are made with equal fingers, because a 0.5 um wide copy of a 4 um diode gave 68 nA instead of 12.5 nA.
-- **Body effect of the nfet pass device.** With its body at VSS, a step of N by Vx needs a gate step of n Vx, against Vx for the pfet with its well at S. At Rref = Rx = 100 kohm the losses were 1.47% (CHA) and 1.24% (CHB), an imbalance of 0.23%. With the body at S (deep n-well) both are 1.23%. This departs from the cell interface, which puts the nfet body at VSS.
-- **Unequal rectifiers.** The first adaptive tail compared I1 directly with a pfet copy of I2, and I2 with a cascoded copy of I1. The two signs of error got different boosts and the losses differed by 7%. Both rectifiers are now built from identical cascoded copies (under 0.5% difference).
-- **Local loop ringing at 10 uA.** RZ was first 2.2 Mohm, to cancel the right-half-plane zero at 100 nA. At 10 uA it forms a pole with the gate capacitance at about 150 kHz, inside the loop of the pass device and CM, and a charge step on R1 and R2 rang at 1.25 MHz with 35% overshoot. At 111 kohm the overshoot of a 0.1 pC step is 0.8%. The zero that remains at 100 nA lies near 46 kHz and costs a few degrees.
-- **Input pair headroom at low VREF.** At ff_1v98_70C the bias cell gives VREFL = 0.30 V. With 1/8 loads the pair had 0.16 V across it, and the nfet OFA's loss grew by 0.26 percentage points over the pfet OFA's. Loads of W/L 1 bring n1 and n2 down to 0.39 V.
-- **Transient start.** With the trapezoidal method the CHB transient stopped at its first steps at ss_1v62_0C. The bench uses gear integration and rshunt = 1 Tohm.
+- **Right-half-plane zero at 1 Mohm.** Nested Miller with CM1 straight from D to n1 (50 pF, tail 100 nA) was stable at 10 kohm but oscillated at 1 Mohm. At 100 nA the pass devices have 1 uS to 3 uS (the nfet is degenerated by Rx), so the feedforward through CM1 puts a zero at 3 kHz to 10 kHz in the right half plane. RZ in series with CM1, larger than 1/gm of the pfet pass device at 100 nA, moves it to the left, and gm1 RZ below one keeps the gain flat above the zero from pushing the crossover up.
+- **Inner loop faster than the pass pole.** With M5 and M8 at 25 nA to 100 nA, the loop of stage 2, the pass device and CM2 crossed near 10 kHz to 25 kHz at 1 Mohm, where the pass pole gm/C of R1 or R2 sits, and the margin fell to 15 to 52 degrees. A nulling resistor in series with CM2 let that loop ring at 1 MHz at 10 uA, where it forms a pole with the gate capacitance. Stage 2 therefore runs at about 6 nA, with CM2 at a few picofarads.
+- **Slewing limit cycle.** A version with 100 nA in stage 2, CM2 at 20 pF and 1.1 Mohm in series had 66 degrees or more at every corner, but the 1 pC common-mode step at 1 Mohm and ss_1v62_0C drove the pfet gate to VDD and the loop into a limit cycle of 0.4 V. The old test took the last 2% crossing inside a 400 us window and passed it, because the window ended near a zero crossing. The bench now runs 800 us and sets the margins to zero if the response is above 2% of its peak anywhere between 600 us and 800 us, which a limit cycle or a ringing loop cannot pass.
+- **Bottom plate of CM1 on z.** The first drawn core missed the margin row at ss_1v62_0C and 1 Mohm (53.5 degrees against 81 degrees on the schematic). The bottom plate of CM1 has 245 fF to the substrate, and on node z it loaded the nulling resistor. With the plates swapped the 245 fF sits on n1, where it cost 22 to 25 degrees in one chop state. CM1 went from 30 pF to 40 pF and CM2 from 2 pF to 3 pF, which gave 75 degrees or more on the extracted core (doc/notes/layout.md).
+- **Slow common-mode settling at ss_1v98_0C.** With RZ at 770 kohm the 1 pC step at 1 Mohm was still 2.5% of its peak 600 us after the step at the slow, cold, high-supply crossing (doc/crossings.md), so the bench set the margins to zero. The settling time of the tail follows RZ CM1, and RZ at 385 kohm settles in 250 us to 446 us at every corner and crossing, with 72 degrees or more. The case is kept as the row cm_step_settling.
+- **Transient start.** Several versions stopped the transient within the first few nanoseconds (timestep too small at the FB probe sources) with the default sparse solver and a 0.1 us print step. ofa_loop uses KLU and a 1 us print step, which gave the same margins where both ran.
+
+### First circuit
+
+The first OFAs had a one-stage current-mirror OTA whose output branches copied a quarter of the pair current through single weak-inversion fingers. Their mismatch split the two halves' start-up losses (1.22% each at 100 kohm) and gave 0.23% charge imbalance in 3 of 10 samples. The same copies gave offsets of 2.5 mV to 7.6 mV and 93.7 uV of excitation noise. The lessons of that circuit still hold:
+- The gate sits Vx higher in one half than in the other, so the gain from FB to the gate must be about 80 dB for the two halves' loop currents to agree within 0.005%.
+- With the nfet pass body at VSS, a step of N needs a gate step of n Vx, against Vx in the pfet OFA, and the losses differed by 0.23 percentage points. The body is at S over deep n-well.
+- A plain nulling-resistor zero inside the OTA gave 36 to 44 degrees on the common-mode loop at 1 Mohm, because that loop's crossover moves with the pass gm over a factor of 50.
 
 ## Open items
 
-- **Mismatch of the gain-bandwidth.** The start-up losses only cancel if the two OFAs have the same unity-gain frequency. With the kit's mismatch (10 seeds, real bias cell, 100 kohm) the halves differed by 0.04 to 0.20 percentage points, against the 0.08% share of the imbalance budget. The tail mirror (up to 7% between the two OFAs) and the quarter copies (5% to 10%) dominate. IB_OFAP and IB_OFAN from the bias cell agree within 1.3%. Larger tail and copy devices, or higher currents, are needed before the imbalance row can be met.
-- The deep n-well under the nfet pass device must be drawn in the excitation core.
+- The excitation noise misses its 30 uV row at every corner (46 uV to 59 uV). The second stages dominate, and their current is held at about 6 nA by the inner loop's stability at 1 Mohm, where the pass devices carry 100 nA. Three versions were tried (schematic, development decks at tt_1v80_27C, Rx = Rref = 100 kohm):
+
+| Version | Excitation noise | Why it was not kept |
+|---|---|---|
+| second stage 6 nA, CM1 30 pF, CM2 2 pF, loads 8/8 | 57.5 uV | the noise row |
+| second stage 25 nA, CM2 4 pF to 8 pF | 42.7 uV to 47.2 uV | 15 to 52 degrees at 1 Mohm |
+| second stage 100 nA, CM2 20 pF with 1.1 Mohm | 36.2 uV | slewing limit cycle after the 1 pC step at 1 Mohm |
+| kept: 6 nA, CM1 40 pF, CM2 3 pF, loads 16/16 | 50.6 uV (extracted core) | |
