@@ -3,6 +3,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/julion_sequencer.sv
 CONFIG := signoff/julion.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 .PHONY: all build netlists rtl test signoff check run clean
@@ -33,9 +34,12 @@ build/rtl/synth.log: $(RTL)
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs whole, even after one of them fails.
 signoff: build
-	@start=$$(date +%s); signoff run $(CONFIG); status=$$?; \
-	echo "time of $(CONFIG): $$(( $$(date +%s) - start )) s"; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+		start=$$(date +%s); signoff run $$config || status=1; \
+		echo "time of $$config: $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 check: build test signoff
 

@@ -39,14 +39,15 @@ C {devices/lab_pin.sym} 820 -330 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 820 -270 0 1 {name=l10 lab=tail}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l11 lab=IB}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=MIN1 L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {input pair, 20/2 in four fingers, weak inversion:
-low-Vt for the tail headroom at VREFL 0.3 V} 1260 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=MIN1 L=8 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair, 40/8 in eight fingers, weak inversion: low-Vt for the
+tail headroom at VREFL 0.3 V, area for the offset (loop current sigma
+1.2% with mismatch against 2.6% at 20/2)} 1260 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -330 0 1 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 1220 -270 0 1 {name=l14 lab=n1}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l15 lab=VREF}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l16 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MIN2 L=2 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=MIN2 L=8 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {FB on the diode side, so FB to n1 is non-inverting} 1660 -260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -330 0 1 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 1620 -270 0 1 {name=l18 lab=n2}

@@ -161,27 +161,30 @@ bench that made it.
 Figures for the serious findings
 --------------------------------
 
-All figures are from the schematic netlists, run by ``signoff run
-signoff/julion.toml``, except where a development deck is named.
+All figures are from ``signoff run signoff/julion.toml`` with the extracted
+excitation core and the schematics of the other cells, except where a
+development deck is named.
 
-* A and K (ofa_loop, Rref 10 kohm and 1 Mohm, both chop states, three
-  corners): the worst phase margins are 75.3 degrees (pfet loop) and 76.2
-  degrees (nfet loop), both at ff_1v98_70C and 1 Mohm. The common-mode loop of
-  R1 and R2 crosses at 6.5 kHz to 8.8 kHz. A 1 pC common-mode step settles in
-  1 us to 9 us at 10 kohm with 2% to 3% overshoot, and in 67 us to 78 us at
-  1 Mohm with one undershoot lobe of 9% to 25% and no ringing.
-* B (imbalance, tt_1v80_27C, Rx = Rref = 100 kohm): each half carries
-  1.420 nC in the CHOP-high and -1.419 nC in the CHOP-low direction (sample 1).
-  With mismatch the charge imbalance is 0.003% to 0.23% over 10 samples, so
-  the row is not met and stands in signoff/pending. The start-up loss of one
-  half, measured in a development deck that opens BYP with Rx = Rref, was
-  1.28% in both halves at 100 kohm (1.83% and 1.85% at 10 kohm). The half
-  charge of 1.42 nC against 1.55 nC for the loop current times the 51-cycle
-  drive shows a larger loss in the whole circuit, which is not explained yet.
-  The startup bench's first measurement from discharged C1, C2 and C3 is
-  within 0.004% to 0.026% at the three corners.
-* C (ofa_loop, ss_1v62_0C): the OTA tails keep 0.44 V (pfet OFA, VREFH
-  0.70 V) and 0.54 V (nfet OFA) across them.
+* A and K (ofa_loop, the drawn core alone, Rref 10 kohm and 1 Mohm, both chop
+  states, three corners): the worst phase margins are 74.1 degrees (pfet
+  loop, ss_1v62_0C) and 71.9 degrees (nfet loop, ff_1v98_70C), both at
+  1 Mohm. The common-mode loop of R1 and R2 crosses at 2.4 kHz to 2.7 kHz at
+  10 kohm and 3.6 kHz to 4.6 kHz at 1 Mohm. A 1 pC common-mode step settles
+  in about 15 us at 10 kohm with 3% overshoot. At 1 Mohm it has one
+  undershoot lobe of 0.4 to 1.4 times the step, settles in 200 us to 440 us,
+  and leaves at most 0.63% of its peak between 600 us and 800 us (row
+  cm_step_settling). The old test of this bench, the last 2% crossing inside
+  a 400 us window, passed a slewing limit cycle of one OTA version, so the
+  bench now judges the whole 600 us to 800 us span.
+* B (imbalance, tt_1v80_27C, Rx = Rref = 100 kohm, 10 mismatch samples): the
+  charge imbalance is 0.0004% to 0.031%. Each half's drive loses 0.12% to
+  0.13% (CHOP high) and 0.23% to 0.25% (CHOP low) of its charge against that
+  sample's loop current times the drive time. The first circuit lost 1.22%
+  to 1.29%. The startup bench's first measurement from discharged C1, C2
+  and C3 is within 0.007% to 0.040% at the three corners.
+* C (ofa_loop_bias, ss_1v62_0C, the real bias cell): the OTA tails keep
+  0.51 V (pfet OFA, VREFH 0.70 V) and 0.61 V (nfet OFA) across them (rows
+  tail_headroom_pfet and tail_headroom_nfet).
 * D (function, ff_1v98_70C, Rx = 50 kohm): over the first chop period after
   the IA reset the summing nodes move by at most 0.1 uV differentially (the
   resolution of the printed node voltages) and by 240 uV in
@@ -196,5 +199,14 @@ signoff/julion.toml``, except where a development deck is named.
   because the IA mux leaked up to 0.30 nA into SENSEP at -0.12 V. With every
   mux switch at L = 0.18 um (doc/notes/ia.md) the worst difference
   (loop_leakage_pa) at ff_1v98_70C is 28 pA, 35 pA and 134 pA at Rx =
-  10 kohm, 31.6 kohm and 100 kohm. The clamp to 0.15 V that the plan holds in
+  10 kohm, 31.6 kohm and 100 kohm, and 22 pA, 30 pA and 134 pA with the
+  extracted excitation core. The clamp to 0.15 V that the plan holds in
   reserve is the next step if the leakage grows with mismatch or layout.
+* M (imbalance and function as above): the loop current at the STROBEs is
+  within -0.26% to +1.33% of VEX / Rref at the three corners without
+  mismatch. Under mismatch the half charges of the 10 imbalance samples
+  spread by about 3.5% around their mean, from the OTA offsets.
+* N (excitation_noise, .noise estimate of the closed loop with the real bias
+  cell, Rx = Rref = 100 kohm): 50.6 uVrms at tt_1v80_27C and 46 to 59 uVrms
+  over the corners, a ratio scatter of 0.046% to 0.058% per reading, against
+  93.7 uVrms in the first circuit. The row is open in signoff/pending.

@@ -382,9 +382,9 @@ if {[catch {
     # for the common centroid, and each block keeps the schematic's finger width.
     mos_block ota_mib sky130_fd_pr__pfet_01v8 2 20 1 IB IB VDD VDD  ;# MIB0, MIB1
     mos_block ota_tail sky130_fd_pr__pfet_01v8 2 20 1 tail IB VDD VDD  ;# MTAIL
-    mos_block input_vref sky130_fd_pr__pfet_01v8_lvt 10 2 2 n1 VREF tail tail  ;# MIN1 halves
-    mos_block input_fb sky130_fd_pr__pfet_01v8_lvt 10 2 2 n2 FB tail tail  ;# MIN2 halves
-    mos_block input_dummy sky130_fd_pr__pfet_01v8_lvt 5 2 1 tail tail tail tail
+    mos_block input_vref sky130_fd_pr__pfet_01v8_lvt 20 8 4 n1 VREF tail tail  ;# MIN1 halves
+    mos_block input_fb sky130_fd_pr__pfet_01v8_lvt 20 8 4 n2 FB tail tail  ;# MIN2 halves
+    mos_block input_dummy sky130_fd_pr__pfet_01v8_lvt 5 8 1 tail tail tail tail
     mos_block ota_m6 sky130_fd_pr__pfet_01v8 4 8 1 m m VDD VDD
     mos_block ota_m7 sky130_fd_pr__pfet_01v8 4 8 1 g m VDD VDD
     mos_block ota_ld2 sky130_fd_pr__nfet_01v8 16 16 4 n2 n2 VSS VSS  ;# MLD2

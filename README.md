@@ -22,26 +22,42 @@ Julion is a microwatt conductivity front end on SKY130 for a wearable sweat moni
 
 ## Results
 
-Every figure comes from `signoff run signoff/julion.toml` on the schematic netlists (xschem leaf cells, SPICE levels above, the RTL in d_cosim), with the bench and corner named. Nothing is drawn or extracted yet, and the model, the sequencer bench and the flow are not built, so signoff/pending lists them.
+Every figure comes from `signoff run signoff/julion.toml` (the whole front end, kind models) or `signoff run signoff/excitation_core.toml` (the drawn core, kind analog), with the bench and corner named. The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model, the sequencer bench and the flow are not built yet, and signoff/pending lists them.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Ratio error, Rx = 50 kohm, typical | at most 0.25% | 0.022% | function, tt_1v80_27C |
-| Ratio error, Rx 10 to 100 kohm, Rref 100 kohm | at most 0.25% (stretch 0.05%) | 0.012% to 0.053% (worst 0.053%) | function, all three corners |
-| Ratio error of the first measurement after reset, discharged capacitors | at most 0.25% | 0.004% to 0.026% | startup, all three corners |
-| Offset before calibration, input-referred | reported | 0.0015 uV (no mismatch); -4.2 to 3.4 uV in test mode with mismatch | function, tt_1v80_27C; testmode, 10 samples |
-| Supply current, Rref = 100 kohm | at most 18 uA (stretch 10 uA) | 5.96 uA | function, tt_1v80_27C |
-| Charge imbalance, 20 chop periods, mismatch | at most 0.1% | 0.003% to 0.23%, **not met** | imbalance, tt_1v80_27C, 10 samples |
-| OFA phase margin, pfet pass device | at least 55 deg | 75.3 deg worst | ofa_loop, all corners, Rref 10 kohm and 1 Mohm, both chop states |
-| OFA phase margin, nfet pass device | at least 55 deg | 76.2 deg worst | ofa_loop, as above |
-| Test-mode ratio, mismatch | 0.4975 to 0.5025 | 0.49915 to 0.50008 | testmode, tt_1v80_27C, 10 samples |
+| Ratio error, Rx = 50 kohm, typical | at most 0.25% | 0.040% | function, tt_1v80_27C |
+| Ratio error, Rx 10 to 100 kohm, Rref 100 kohm | at most 0.25% (stretch 0.05%) | 0.003% to 0.102% (the stretch goal is missed at ss_1v62_0C, 0.075% to 0.102%, see doc/notes/ia.md on the simulator tolerance) | function, all three corners |
+| Ratio error of the first measurement after reset, discharged capacitors | at most 0.25% | 0.007% to 0.040% | startup, all three corners |
+| Offset before calibration, input-referred | reported | 0.00002 uV (no mismatch) | function, tt_1v80_27C |
+| Supply current, Rref = 100 kohm | at most 18 uA (stretch 10 uA) | 5.81 uA | function, tt_1v80_27C |
+| Charge imbalance, 20 chop periods, mismatch | at most 0.1% | 0.0004% to 0.031% over 10 samples | imbalance, tt_1v80_27C |
+| OFA phase margin, pfet pass device | at least 55 deg | 74.1 deg worst | ofa_loop, all corners, Rref 10 kohm and 1 Mohm, both chop states, extracted core |
+| OFA phase margin, nfet pass device | at least 55 deg | 71.9 deg worst | ofa_loop, as above |
+| Lesser OFA margin of the drawn core | at least 55 deg | 71.9 deg | ofa_loop in excitation_core.toml, as above (SIGNOFF PASS with DRC and LVS) |
+| Test-mode ratio, mismatch | 0.4975 to 0.5025 | 0.49872 to 0.50038 | testmode, tt_1v80_27C, 10 samples |
 | Input-referred noise, 10 Hz to 10 kHz | at most 10 uVrms | 7.3 to 8.9 uVrms | noise, all corners (.noise estimate) |
-| IA differential phase margin | at least 55 deg | 88.5 deg worst | ia_loop, all corners |
+| IA differential phase margin | at least 55 deg | 88.4 deg worst | ia_loop, all corners |
 | IA common-mode phase margin | at least 55 deg | 65.3 deg worst | ia_loop, all corners |
 | Model against transistors | at most 0.1 pp | not built | |
 | Sequencer bench, reset test, flow slack and routing | | not built | |
 
-The OFA rows ask for the extracted layout. These margins are on the schematic until the excitation core is drawn.
+Rows of the project's own, in signoff/julion.toml:
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Loop current against VEX / Rref | -3% to 3% | -0.26% to 1.33% | function, all corners, Rx 10 to 100 kohm |
+| Leakage, worst I(Rref) - I(Rx) | at most 200 pA | 15 pA to 134 pA (134 pA at ff_1v98_70C, Rx 100 kohm) | function, as above |
+| Common-mode step residue, 600 us to 800 us after a 1 pC step | at most 2% of its peak | 0.63% worst | ofa_loop, all corners, both Rref |
+| OTA tail headroom with the real bias cell | at least 0.15 V | 0.51 V (pfet OFA), 0.61 V (nfet OFA) at ss_1v62_0C | ofa_loop_bias, all corners, Rref 10 kohm |
+| Excitation noise at the sensor, Rx = Rref = 100 kohm | at most 30 uVrms | 46 to 59 uVrms, **not met** | excitation_noise, all corners (.noise estimate) |
+| Ratio scatter of one reading from that noise | at most 0.03% | 0.046% to 0.058%, **not met** | excitation_noise, all corners (.noise estimate) |
+
+The excitation core is 438 um by 197 um (86176 um2, excitation_core.area_um2). Its layout is drawn by layout/excitation_core.tcl (doc/notes/layout.md):
+
+![Excitation core](doc/excitation_core_layout.png)
+
+The blocks were also run once at the crossings of the ranges, outside CI, with `make crossings` (doc/crossings.md). Every row holds there except the two excitation noise rows.
 
 ## Use
 
@@ -49,7 +65,7 @@ On a fresh machine with the tools below:
 
 ```
 make run      # netlists the cells, compiles the RTL and runs the function bench at tt_1v80_27C, Rx = 50 kohm
-make check    # builds everything, runs the unit tests and `signoff run signoff/julion.toml`
+make check    # builds everything (netlists, RTL, the core's layout), runs the unit tests and `signoff run` on each configuration in signoff/
 ```
 
 `make run` prints, among others, `rx_measured_ohm` (the host's Rx from the three phases), `ratio_error_pct`, `offset_uv`, `supply_ua`, the loop current at every STROBE (`iloop_na`), its worst error against VEX / Rref with its sign (`iloop_error_pct`), I(Rref) - I(Rx) at every STROBE (`loop_mismatch_pa`) and the largest magnitude of that difference (`loop_leakage_pa`). `.ci/run` checks the tools, installs pytest, calls `make check` and ends with a line of counts.
