@@ -162,28 +162,28 @@ Figures for the serious findings
 --------------------------------
 
 All figures are from ``signoff run signoff/julion.toml`` with the extracted
-excitation core and the schematics of the other cells, except where a
-development deck is named.
+excitation core and the schematics of the other cells, from ``.ci/run`` on a
+clean clone, except where a development deck is named.
 
 * A and K (ofa_loop, the drawn core alone, Rref 10 kohm and 1 Mohm, both chop
-  states, three corners): the worst phase margins are 74.1 degrees (pfet
-  loop, ss_1v62_0C) and 71.9 degrees (nfet loop, ff_1v98_70C), both at
+  states, three corners): the worst phase margins are 75.2 degrees (pfet
+  loop, ss_1v62_0C) and 72.2 degrees (nfet loop, ff_1v98_70C), both at
   1 Mohm. The common-mode loop of R1 and R2 crosses at 2.4 kHz to 2.7 kHz at
   10 kohm and 3.6 kHz to 4.6 kHz at 1 Mohm. A 1 pC common-mode step settles
   in about 15 us at 10 kohm with 3% overshoot. At 1 Mohm it has one
   undershoot lobe of 0.4 to 1.4 times the step, settles in 200 us to 440 us,
-  and leaves at most 0.63% of its peak between 600 us and 800 us (row
+  and leaves at most 0.60% of its peak between 600 us and 800 us (row
   cm_step_settling). The old test of this bench, the last 2% crossing inside
   a 400 us window, passed a slewing limit cycle of one OTA version, so the
   bench now judges the whole 600 us to 800 us span.
 * B (imbalance, tt_1v80_27C, Rx = Rref = 100 kohm, 10 mismatch samples): the
-  charge imbalance is 0.0004% to 0.031%. Each half's drive loses 0.12% to
+  charge imbalance is 0.033% to 0.049%. Each half's drive loses 0.12% to
   0.13% (CHOP high) and 0.23% to 0.25% (CHOP low) of its charge against that
   sample's loop current times the drive time. The first circuit lost 1.22%
   to 1.29%. The startup bench's first measurement from discharged C1, C2
-  and C3 is within 0.007% to 0.040% at the three corners.
+  and C3 is within 0.004% to 0.025% at the three corners.
 * C (ofa_loop_bias, ss_1v62_0C, the real bias cell): the OTA tails keep
-  0.51 V (pfet OFA, VREFH 0.70 V) and 0.61 V (nfet OFA) across them (rows
+  0.47 V (pfet OFA, VREFH 0.70 V) and 0.57 V (nfet OFA) across them (rows
   tail_headroom_pfet and tail_headroom_nfet).
 * D (function, ff_1v98_70C, Rx = 50 kohm): over the first chop period after
   the IA reset the summing nodes move by at most 0.1 uV differentially (the
@@ -203,10 +203,11 @@ development deck is named.
   extracted excitation core. The clamp to 0.15 V that the plan holds in
   reserve is the next step if the leakage grows with mismatch or layout.
 * M (imbalance and function as above): the loop current at the STROBEs is
-  within -0.26% to +1.33% of VEX / Rref at the three corners without
-  mismatch. Under mismatch the half charges of the 10 imbalance samples
-  spread by about 3.5% around their mean, from the OTA offsets.
+  within -0.26% to +0.01% of VEX / Rref at the three corners without
+  mismatch. Under mismatch the half charges of the 10 imbalance samples lie
+  between 1.495 nC and 1.564 nC, -3.9% to +0.5% of VEX / Rref times the
+  drive time, against -8% to +3% with the first pair size (doc/notes/ofa.md).
 * N (excitation_noise, .noise estimate of the closed loop with the real bias
-  cell, Rx = Rref = 100 kohm): 50.6 uVrms at tt_1v80_27C and 46 to 59 uVrms
-  over the corners, a ratio scatter of 0.046% to 0.058% per reading, against
+  cell, Rx = Rref = 100 kohm): 51.1 uVrms at tt_1v80_27C and 47 to 57 uVrms
+  over the corners, a ratio scatter of 0.047% to 0.057% per reading, against
   93.7 uVrms in the first circuit. The row is open in signoff/pending.

@@ -22,20 +22,20 @@ Julion is a microwatt conductivity front end on SKY130 for a wearable sweat moni
 
 ## Results
 
-Every figure comes from `signoff run signoff/julion.toml` (the whole front end, kind models) or `signoff run signoff/excitation_core.toml` (the drawn core, kind analog), with the bench and corner named. The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model, the sequencer bench and the flow are not built yet, and signoff/pending lists them.
+Every figure comes from `.ci/run` on a clean clone, which runs `signoff run signoff/julion.toml` (the whole front end, kind models) and `signoff run signoff/excitation_core.toml` (the drawn core, kind analog), with the bench and corner named. The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model, the sequencer bench and the flow are not built yet, and signoff/pending lists them.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Ratio error, Rx = 50 kohm, typical | at most 0.25% | 0.040% | function, tt_1v80_27C |
-| Ratio error, Rx 10 to 100 kohm, Rref 100 kohm | at most 0.25% (stretch 0.05%) | 0.003% to 0.102% (the stretch goal is missed at ss_1v62_0C, 0.075% to 0.102%, see doc/notes/ia.md on the simulator tolerance) | function, all three corners |
-| Ratio error of the first measurement after reset, discharged capacitors | at most 0.25% | 0.007% to 0.040% | startup, all three corners |
+| Ratio error, Rx = 50 kohm, typical | at most 0.25% | 0.024% | function, tt_1v80_27C |
+| Ratio error, Rx 10 to 100 kohm, Rref 100 kohm | at most 0.25% (stretch 0.05%) | 0.005% to 0.077% (the stretch goal is missed at ss_1v62_0C, 0.052% to 0.077%, see doc/notes/ia.md on the simulator tolerance) | function, all three corners |
+| Ratio error of the first measurement after reset, discharged capacitors | at most 0.25% | 0.004% to 0.025% | startup, all three corners |
 | Offset before calibration, input-referred | reported | 0.00002 uV (no mismatch) | function, tt_1v80_27C |
 | Supply current, Rref = 100 kohm | at most 18 uA (stretch 10 uA) | 5.81 uA | function, tt_1v80_27C |
-| Charge imbalance, 20 chop periods, mismatch | at most 0.1% | 0.0004% to 0.031% over 10 samples | imbalance, tt_1v80_27C |
-| OFA phase margin, pfet pass device | at least 55 deg | 74.1 deg worst | ofa_loop, all corners, Rref 10 kohm and 1 Mohm, both chop states, extracted core |
-| OFA phase margin, nfet pass device | at least 55 deg | 71.9 deg worst | ofa_loop, as above |
-| Lesser OFA margin of the drawn core | at least 55 deg | 71.9 deg | ofa_loop in excitation_core.toml, as above (SIGNOFF PASS with DRC and LVS) |
-| Test-mode ratio, mismatch | 0.4975 to 0.5025 | 0.49872 to 0.50038 | testmode, tt_1v80_27C, 10 samples |
+| Charge imbalance, 20 chop periods, mismatch | at most 0.1% | 0.033% to 0.049% over 10 samples | imbalance, tt_1v80_27C |
+| OFA phase margin, pfet pass device | at least 55 deg | 75.2 deg worst | ofa_loop, all corners, Rref 10 kohm and 1 Mohm, both chop states, extracted core |
+| OFA phase margin, nfet pass device | at least 55 deg | 72.2 deg worst | ofa_loop, as above |
+| Lesser OFA margin of the drawn core | at least 55 deg | 72.2 deg | ofa_loop in excitation_core.toml, as above (SIGNOFF PASS with DRC and LVS) |
+| Test-mode ratio, mismatch | 0.4975 to 0.5025 | 0.49924 to 0.50054 | testmode, tt_1v80_27C, 10 samples |
 | Input-referred noise, 10 Hz to 10 kHz | at most 10 uVrms | 7.3 to 8.9 uVrms | noise, all corners (.noise estimate) |
 | IA differential phase margin | at least 55 deg | 88.4 deg worst | ia_loop, all corners |
 | IA common-mode phase margin | at least 55 deg | 65.3 deg worst | ia_loop, all corners |
@@ -46,14 +46,14 @@ Rows of the project's own, in signoff/julion.toml:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Loop current against VEX / Rref | -3% to 3% | -0.26% to 1.33% | function, all corners, Rx 10 to 100 kohm |
-| Leakage, worst I(Rref) - I(Rx) | at most 200 pA | 15 pA to 134 pA (134 pA at ff_1v98_70C, Rx 100 kohm) | function, as above |
-| Common-mode step residue, 600 us to 800 us after a 1 pC step | at most 2% of its peak | 0.63% worst | ofa_loop, all corners, both Rref |
-| OTA tail headroom with the real bias cell | at least 0.15 V | 0.51 V (pfet OFA), 0.61 V (nfet OFA) at ss_1v62_0C | ofa_loop_bias, all corners, Rref 10 kohm |
-| Excitation noise at the sensor, Rx = Rref = 100 kohm | at most 30 uVrms | 46 to 59 uVrms, **not met** | excitation_noise, all corners (.noise estimate) |
-| Ratio scatter of one reading from that noise | at most 0.03% | 0.046% to 0.058%, **not met** | excitation_noise, all corners (.noise estimate) |
+| Loop current against VEX / Rref | -3% to 3% | -0.26% to 0.01% | function, all corners, Rx 10 to 100 kohm |
+| Leakage, worst I(Rref) - I(Rx) | at most 200 pA | 16 pA to 129 pA (129 pA at ff_1v98_70C, Rx 100 kohm) | function, as above |
+| Common-mode step residue, 600 us to 800 us after a 1 pC step | at most 2% of its peak | 0.60% worst | ofa_loop, all corners, both Rref |
+| OTA tail headroom with the real bias cell | at least 0.15 V | 0.47 V (pfet OFA), 0.57 V (nfet OFA) at ss_1v62_0C | ofa_loop_bias, all corners, Rref 10 kohm |
+| Excitation noise at the sensor, Rx = Rref = 100 kohm | at most 30 uVrms | 47 to 57 uVrms, **not met** | excitation_noise, all corners (.noise estimate) |
+| Ratio scatter of one reading from that noise | at most 0.03% | 0.047% to 0.057%, **not met** | excitation_noise, all corners (.noise estimate) |
 
-The excitation core is 438 um by 197 um (86176 um2, excitation_core.area_um2). Its layout is drawn by layout/excitation_core.tcl (doc/notes/layout.md):
+The excitation core is 565 um by 197 um (111249 um2, excitation_core.area_um2). Its layout is drawn by layout/excitation_core.tcl (doc/notes/layout.md):
 
 ![Excitation core](doc/excitation_core_layout.png)
 

@@ -14,7 +14,7 @@ The excitation core (cell excitation_core) holds both OFAs with their pass devic
 
 ## Floorplan
 
-The core is 438.0 um wide and 196.8 um high (86176 um2, read from the GDS with KLayout). It has three rows of devices and one routing channel, from top to bottom:
+The core is 565.4 um wide and 196.8 um high (111249 um2, read from the GDS with KLayout). It has three rows of devices and one routing channel, from top to bottom:
 - the upper row holds the pfets (MIB0, MIB1 and MTAIL, the input pairs with their dummies, M6, M7, the pfet pass device and K1)
 - the channel has one metal2 track for each net
 - the lower row holds the nfets (the load mirror MLD1 and MLD2, M5, M8, the nfet pass device, the five chopper switches, K2, K4 and K3)
@@ -32,7 +32,7 @@ The pfet pass device (100/0.5, ten fingers) has an n-well of its own, tied to BP
 
 | Devices | Arrangement |
 |---|---|
-| MIN1 and MIN2 of each OFA | common centroid in one row: dummy, A, B, B, A, dummy. Each half is 10/2 in two fingers of 5 um, and each dummy is one 5/2 finger with gate, source, drain and well at the tail |
+| MIN1 and MIN2 of each OFA | common centroid in one row: dummy, A, B, B, A, dummy. Each half is 20/8 in four fingers of 5 um, and each dummy is one 5/8 finger with gate, source, drain and well at the tail |
 | MIB0, MTAIL and MIB1 of both OFAs | one row across the axis: MIB0, MTAIL, MIB1 of ofa_pfet, then MIB1, MTAIL, MIB0 of ofa_nfet. Each tail lies between its own two diode halves, and the two groups are mirror images |
 | CM1A to CM1D of both OFAs | two arrays of 16 units of 35.36 um side by side at the axis, 20000 um2 each (four units of 70.71 um in the schematic) |
 | CM2 of both OFAs | 2 by 2 arrays of 19.37 um units beside the CM1 arrays |
@@ -48,9 +48,9 @@ From `signoff run signoff/excitation_core.toml` on the extracted core (parasitic
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
 | LVS, Magic and netgen | match |
-| Area (excitation_core.area_um2) | 86176 um2 |
-| Wiring capacitance (excitation_core.wiring_fF) | 5569 fF |
-| core_phase_margin, Rref 10 kohm and 1 Mohm, three corners | 71.9 deg to 82.5 deg (worst at ff_1v98_70C, 1 Mohm) |
+| Area (excitation_core.area_um2) | 111249 um2 |
+| Wiring capacitance (excitation_core.wiring_fF) | 6080 fF |
+| core_phase_margin, Rref 10 kohm and 1 Mohm, three corners | 72.2 deg to 82.3 deg (worst at ff_1v98_70C, 1 Mohm) |
 
 Magic adds 0.095 fF/um2 between the plates of every MIM unit for the metal4 over the top plate, on top of the kit's model. The top plate lies between metal4 and the bottom plate, so this is most likely counted twice. It raises CM1 and CM2 by about 5% in the extracted netlist. In the core with the swapped CM1 plates, removing it from a copy of the netlist moved the worst margin at ss_1v62_0C and 1 Mohm by 2.8 deg.
 
@@ -65,7 +65,7 @@ The first drawn core (CM1 30 pF with its bottom plate on z, RZ 770 kohm) missed 
 | 50% | 56.1 deg |
 | 100% | 53.5 deg |
 
-The bottom plate cannot be made smaller than the capacitor, and a shield under it would only move the load to another node. With the plates of CM1 swapped, the 245 fF sits on n1, and the pfet loop gave 55.9 deg at ss_1v62_0C. Removing only the n1 to VSS capacitors in a copy restored 81.4 deg, while removing the wiring on the gate, R1, R2 and the mirror node moved it by 3 deg. The OFA schematics were then changed (CM1 40 pF, CM2 3 pF, RZ 385 kohm, doc/notes/ofa.md), and the script follows them, which gives the margins above.
+The bottom plate cannot be made smaller than the capacitor, and a shield under it would only move the load to another node. With the plates of CM1 swapped, the 245 fF sits on n1, and the pfet loop gave 55.9 deg at ss_1v62_0C. Removing only the n1 to VSS capacitors in a copy restored 81.4 deg, while removing the wiring on the gate, R1, R2 and the mirror node moved it by 3 deg. The OFA schematics were then changed (CM1 40 pF, CM2 3 pF, RZ 385 kohm, and later a 40/8 input pair, doc/notes/ofa.md), and the script follows them, which gives the margins above.
 
 ## Failures on the way
 

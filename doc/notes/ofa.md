@@ -2,7 +2,7 @@
 
 Each OFA is a two-stage Miller OTA driving one pass device, whose source S and drain D are the OFA's two outputs. ofa_pfet and ofa_nfet are the same schematic apart from the pass device, so both OTAs have the same gain-bandwidth and the two halves of a chop period lose the same charge when the sensor current starts.
 
-- Stage 1 is a pfet_01v8_lvt pair (20/2 in four fingers, weak inversion) with a 1:1 nfet_01v8 mirror load (16/16). FB drives the diode side, so FB to the stage-1 output n1 is non-inverting.
+- Stage 1 is a pfet_01v8_lvt pair (40/8 in eight fingers, weak inversion) with a 1:1 nfet_01v8 mirror load (16/16). FB drives the diode side, so FB to the stage-1 output n1 is non-inverting. The pair's area sets the offset, and with it the loop current under mismatch.
 - The 50 nA tail is one 2/20 pfet_01v8 unit beside the two units of the IB diode, which carries the 100 nA that the bias cell sinks. Long channels keep the tail mirror in strong inversion, because its match between the two OFAs sets the match of their gain-bandwidths.
 - Stage 2 is non-inverting. M5 (gate n1) pulls current from a pfet mirror (M6, M7) that drives the pass gate g up, and M8 (gate n2, the diode side) sinks current from g. M5 and M8 are the same size, so the stage has no systematic offset when n1 equals n2, and both halves move the gate the same way.
 - Compensation is nested Miller from the pass drain. CM1 (40 pF, four 10 pF MIM units, bottom plate on n1) with RZ (385 kohm, four res_high_po segments) runs from D to n1 around stage 2 and the pass device. CM2 (3 pF) runs from D to g around the pass device alone. The pin capacitance of R1 or R2 is the compensated load, so the common mode of R1 and R2 sees one integrator.
@@ -21,23 +21,24 @@ FB is a port of its own in the excitation core, so the feedback senses the Rref 
 
 ## Results
 
-Extracted excitation core, bias cell and IA from their schematics, benches named in each line.
+Extracted excitation core, bias cell and IA from their schematics, benches named below.
 
 | Figure | tt_1v80_27C | ss_1v62_0C | ff_1v98_70C |
 |---|---|---|---|
-| pm_pfet_deg, Rref 10 kohm | 82.5 to 94.6 | 82.5 to 94.8 | 81.9 to 93.9 |
-| pm_nfet_deg, Rref 10 kohm | 80.9 to 92.8 | 81.0 to 93.2 | 80.0 to 91.5 |
-| pm_pfet_deg, Rref 1 Mohm | 75.1 to 95.8 | 74.1 to 95.7 | 75.7 to 95.2 |
-| pm_nfet_deg, Rref 1 Mohm | 72.3 to 95.3 | 72.9 to 96.4 | 71.9 to 93.4 |
-| cm_crossover_hz, 10 kohm / 1 Mohm | 2.6 k / 3.9 k to 4.6 k | 2.4 k / 3.6 k to 4.5 k | 2.7 k / 4.1 k to 4.5 k |
-| cm_step_settle_us, 1 Mohm | 219 to 403 | 245 to 441 | 197 to 356 |
-| vsd_tail_pfet_v, vsd_tail_nfet_v (ofa_loop_bias, 10 kohm) | 0.97, 1.07 | 0.51, 0.61 | 1.48, 1.56 |
-| excitation_noise_uvrms (estimate) | 50.6 | 46.3 | 59.0 |
-| ratio_noise_pct (estimate) | 0.051 | 0.046 | 0.058 |
+| pm_pfet_deg, Rref 10 kohm | 82.1 to 94.1 | 82.3 to 94.2 | 81.4 to 93.3 |
+| pm_nfet_deg, Rref 10 kohm | 80.6 to 92.4 | 80.8 to 92.8 | 79.6 to 91.1 |
+| pm_pfet_deg, Rref 1 Mohm | 75.8 to 95.7 | 75.2 to 95.7 | 76.0 to 95.0 |
+| pm_nfet_deg, Rref 1 Mohm | 73.4 to 95.3 | 74.3 to 96.4 | 72.2 to 93.4 |
+| cm_step_residual_pct, 1 Mohm | 0.07 to 0.37 | 0.11 to 0.60 | 0.05 to 0.20 |
+| vsd_tail_pfet_v, vsd_tail_nfet_v (ofa_loop_bias, 10 kohm) | 0.92, 1.02 | 0.47, 0.57 | 1.43, 1.53 |
+| excitation_noise_uvrms (estimate) | 51.1 | 46.8 | 56.8 |
+| ratio_noise_pct (estimate) | 0.051 | 0.047 | 0.057 |
+
+These are from `.ci/run` on a clean clone (signoff/julion.toml).
 
 The margins come from ofa_loop (benches/core_loop.sp): the drawn core alone, both chop states, VREFH and VREFL from the bench through 300 kohm, 100 nA bias sinks, 9 pF and pin load on R1 and R2. ofa_loop_bias runs the same board with the real bias cell, whose VREFH of 0.70 V at ss_1v62_0C is the tail headroom case. The noise comes from excitation_noise, a .noise of the closed loop with the real bias cell, Rx = Rref = 100 kohm and the output at the sensor, so it is an estimate.
 
-A 1 pC common-mode step on R1 and R2 settles within 2% in about 15 us at 10 kohm with 3% overshoot. At 1 Mohm the pass devices carry 100 nA and the step is about 100 mV, so the loop leaves its linear range. The response has one undershoot lobe of 0.4 to 1.4 times the step, settles in 200 us to 440 us and stays below 0.6% of its peak between 600 us and 800 us (row cm_step_settling, at most 2%).
+A 1 pC common-mode step on R1 and R2 settles within 2% in about 15 us at 10 kohm with 3% overshoot. At 1 Mohm the pass devices carry 100 nA and the step is about 100 mV, so the loop leaves its linear range. The response has one undershoot lobe of 0.4 to 1.4 times the step, settles in 200 us to 450 us and stays below 0.6% of its peak between 600 us and 800 us (row cm_step_settling, at most 2%).
 
 At tt_1v80_27C the excitation noise comes mostly from the two second stages (M5 and M8), then the mirror loads and the input pairs. The reference followers and Rx and Rref themselves give about 4 uV each.
 
@@ -48,6 +49,7 @@ At tt_1v80_27C the excitation noise comes mostly from the two second stages (M5 
 - **Slewing limit cycle.** A version with 100 nA in stage 2, CM2 at 20 pF and 1.1 Mohm in series had 66 degrees or more at every corner, but the 1 pC common-mode step at 1 Mohm and ss_1v62_0C drove the pfet gate to VDD and the loop into a limit cycle of 0.4 V. The old test took the last 2% crossing inside a 400 us window and passed it, because the window ended near a zero crossing. The bench now runs 800 us and sets the margins to zero if the response is above 2% of its peak anywhere between 600 us and 800 us, which a limit cycle or a ringing loop cannot pass.
 - **Bottom plate of CM1 on z.** The first drawn core missed the margin row at ss_1v62_0C and 1 Mohm (53.5 degrees against 81 degrees on the schematic). The bottom plate of CM1 has 245 fF to the substrate, and on node z it loaded the nulling resistor. With the plates swapped the 245 fF sits on n1, where it cost 22 to 25 degrees in one chop state. CM1 went from 30 pF to 40 pF and CM2 from 2 pF to 3 pF, which gave 75 degrees or more on the extracted core (doc/notes/layout.md).
 - **Slow common-mode settling at ss_1v98_0C.** With RZ at 770 kohm the 1 pC step at 1 Mohm was still 2.5% of its peak 600 us after the step at the slow, cold, high-supply crossing (doc/crossings.md), so the bench set the margins to zero. The settling time of the tail follows RZ CM1, and RZ at 385 kohm settles in 250 us to 446 us at every corner and crossing, with 72 degrees or more. The case is kept as the row cm_step_settling.
+- **Loop current under mismatch.** With a 20/2 pair the voltage across Rref (100 kohm, development deck at tt_1v80_27C, 16 mismatch seeds, real bias cell) had a sigma of 2.6 mV around 101 mV, and the imbalance bench's half charges ranged from 8% below to 3% above VEX / Rref times the drive time. A 40/8 pair brought the sigma to 1.2 mV at the same margins and noise. What remains comes mostly from the reference followers (0.9 mV, doc/notes/bias.md).
 - **Transient start.** Several versions stopped the transient within the first few nanoseconds (timestep too small at the FB probe sources) with the default sparse solver and a 0.1 us print step. ofa_loop uses KLU and a 1 us print step, which gave the same margins where both ran.
 
 ### First circuit
@@ -59,11 +61,11 @@ The first OFAs had a one-stage current-mirror OTA whose output branches copied a
 
 ## Open items
 
-- The excitation noise misses its 30 uV row at every corner (46 uV to 59 uV). The second stages dominate, and their current is held at about 6 nA by the inner loop's stability at 1 Mohm, where the pass devices carry 100 nA. Three versions were tried (schematic, development decks at tt_1v80_27C, Rx = Rref = 100 kohm):
+- The excitation noise misses its 30 uV row at every corner (47 uV to 57 uV). The second stages dominate, and their current is held at about 6 nA by the inner loop's stability at 1 Mohm, where the pass devices carry 100 nA. Three versions were tried (schematic, development decks at tt_1v80_27C, Rx = Rref = 100 kohm):
 
 | Version | Excitation noise | Why it was not kept |
 |---|---|---|
 | second stage 6 nA, CM1 30 pF, CM2 2 pF, loads 8/8 | 57.5 uV | the noise row |
 | second stage 25 nA, CM2 4 pF to 8 pF | 42.7 uV to 47.2 uV | 15 to 52 degrees at 1 Mohm |
 | second stage 100 nA, CM2 20 pF with 1.1 Mohm | 36.2 uV | slewing limit cycle after the 1 pC step at 1 Mohm |
-| kept: 6 nA, CM1 40 pF, CM2 3 pF, loads 16/16 | 50.6 uV (extracted core) | |
+| kept: 6 nA, CM1 40 pF, CM2 3 pF, loads 16/16, pair 40/8 | 51.1 uV (extracted core, excitation_noise) | |
