@@ -86,3 +86,30 @@ doc/excitation_core_layout.png: build/layout/excitation_core.gds layout/plot_lay
 .PHONY: crossings
 crossings: build
 	$(PYTHON) crossings/run_crossings.py -j 2
+
+# SEQUENCER FLOW
+.PHONY: flow-plot
+flow-plot: doc/sequencer_layout.png
+
+doc/sequencer_layout.png: build/flow/results/sky130hd/julion_sequencer/base/6_final.odb flow/plot_layout.tcl
+	QT_QPA_PLATFORM=offscreen openroad -no_init -exit flow/plot_layout.tcl > build/flow/plot_layout.log 2>&1
+	$(PYTHON) -c "from PIL import Image; Image.open('$@').convert('RGB').quantize(colors=32).save('$@', optimize=True)"
+
+# DATASHEET PLOTS
+# Outside check: each plot reruns the benches it shows, at the corners that it names.
+.PHONY: plots ratio-plot
+plots: build
+	signoff sim $(CONFIG) drive_start --corner tt_1v80_27C --out build/plots/drive_start
+	$(PYTHON) plots/datasheet_plots.py drive build/plots/drive_start/spec/drive_start/tt_1v80_27C --output doc/drive_start.png
+	signoff sim $(CONFIG) ofa_loop --at rref=10k,31.6k,100k,316k,1meg -j 2 --out build/plots/ofa_loop
+	$(PYTHON) plots/datasheet_plots.py margins build/plots/ofa_loop/spec/ofa_loop --output doc/ofa_margins.png
+
+# The transistor points are the function runs of the last `make signoff`.
+ratio-plot: doc/model_sweep.md
+	$(PYTHON) plots/datasheet_plots.py ratio doc/model_sweep.md build/signoff/julion/spec/function --output doc/ratio_error.png
+
+# MODEL SWEEP
+# Kept out of check, because its records are too long for CI. It needs matplotlib.
+.PHONY: model-sweep
+model-sweep: build
+	$(PYTHON) model/sweep.py

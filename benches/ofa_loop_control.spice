@@ -1,11 +1,7 @@
 .control
 set num_threads=1
-save v(vdd) v(r1) v(r2) v(fbp) v(fbn) v(xcore.xofap.tail) v(xcore.xofan.tail)
+save v(vdd) v(r1) v(r2) v(fbp) v(fbn)
 op
-let vsd_tail_pfet_v = v(vdd) - v(xcore.xofap.tail)
-let vsd_tail_nfet_v = v(vdd) - v(xcore.xofan.tail)
-echo "vsd_tail_pfet_v = $&vsd_tail_pfet_v"
-echo "vsd_tail_nfet_v = $&vsd_tail_nfet_v"
 set supply = $&v(vdd)
 
 * state 1 is CHA (N-E1, BN-E2), state 2 is CHB (N-E2, BN-E1)

@@ -66,7 +66,8 @@ bench that made it.
      - TEST is synchronised and acts only in the dead time before a CHOP-high
        half, with K3 before K1 and K2, K4 open, a restart at PHASE 0 and a
        muted measurement.
-     - testmode; the sequencer bench is not built yet
+     - testmode; sequencer (TEST raised and dropped at each of the 128
+       cycles of a chop period)
    * - H
      - Start-up from discharged capacitors was undefined.
      - minor

@@ -22,7 +22,7 @@ Julion is a microwatt conductivity front end on SKY130 for a wearable sweat moni
 
 ## Results
 
-Every figure comes from `.ci/run` on a clean clone, which runs `signoff run signoff/julion.toml` (the whole front end, kind models) and `signoff run signoff/excitation_core.toml` (the drawn core, kind analog), with the bench and corner named. The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model, the sequencer bench and the flow are not built yet, and signoff/pending lists them.
+Every figure comes from `.ci/run` on a clean clone, which runs `signoff run signoff/julion.toml` (the whole front end, kind models) and `signoff run signoff/excitation_core.toml` (the drawn core, kind analog), with the bench and corner named. The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model bench compares the real-number model with the transistors at tt_1v80_27C, and the sequencer bench and the flow run without an analog corner. The datasheet is doc/datasheet.md.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -39,8 +39,12 @@ Every figure comes from `.ci/run` on a clean clone, which runs `signoff run sign
 | Input-referred noise, 10 Hz to 10 kHz | at most 10 uVrms | 7.3 to 8.9 uVrms | noise, all corners (.noise estimate) |
 | IA differential phase margin | at least 55 deg | 88.4 deg worst | ia_loop, all corners |
 | IA common-mode phase margin | at least 55 deg | 65.3 deg worst | ia_loop, all corners |
-| Model against transistors | at most 0.1 pp | not built | |
-| Sequencer bench, reset test, flow slack and routing | | not built | |
+| Model's ratio error against the transistors' | at most 0.1 pp | 0.022 pp (Rx 10 kohm), 0.032 pp (Rx 100 kohm) | model, tt_1v80_27C, model against schematic |
+| Failed checks of the sequencer bench | 0 | 0 | sequencer, no corner |
+| Outputs unknown after reset | 0 | 0 | sequencer, no corner |
+| Sequencer setup slack, 5% derate | at least 0 ns | 9.38 ns (ss_100C_1v60), 9.81 ns (ff_n40C_1v95) | flow, routed |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.631 ns (ss_100C_1v60), 0.159 ns (ff_n40C_1v95) | flow, routed |
+| Sequencer detailed-route violations | 0 | 0 | flow, routed |
 
 Rows of the project's own, in signoff/julion.toml:
 
@@ -67,6 +71,18 @@ On a fresh machine with the tools below:
 make run      # netlists the cells, compiles the RTL and runs the function bench at tt_1v80_27C, Rx = 50 kohm
 make check    # builds everything (netlists, RTL, the core's layout), runs the unit tests and `signoff run` on each configuration in signoff/
 ```
+
+Longer records stay out of CI and are committed with their results:
+
+```
+make model-sweep   # the model over Rx at Rref = 10 kohm, 100 kohm and 1 Mohm (doc/model_sweep.md and .png)
+make plots         # reruns drive_start and ofa_loop for doc/drive_start.png and doc/ofa_margins.png
+make ratio-plot    # doc/ratio_error.png from the sweep and the function runs of the last `make signoff`
+make flow-plot     # doc/sequencer_layout.png from the flow's final database
+make crossings     # the crossing corners (doc/crossings.md)
+```
+
+The sign-off also runs four planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project: the IA's Miller capacitors a digit short (caught by the IA's phase margin), CM2 on the pass device's source in the core's layout script (the OFA phase margin), the test pair's TST driver inverted in the top level (the model's agreement with the transistors) and the IA mux changing pair a cycle early in the RTL (the sequencer bench).
 
 `make run` prints, among others, `rx_measured_ohm` (the host's Rx from the three phases), `ratio_error_pct`, `offset_uv`, `supply_ua`, the loop current at every STROBE (`iloop_na`), its worst error against VEX / Rref with its sign (`iloop_error_pct`), I(Rref) - I(Rx) at every STROBE (`loop_mismatch_pa`) and the largest magnitude of that difference (`loop_leakage_pa`). `.ci/run` checks the tools, installs pytest, calls `make check` and ends with a line of counts.
 
@@ -103,7 +119,9 @@ A half period is 64 clock cycles. BYP closes at cycle 0 while the E2 side of the
 | sky130A in $PDK_ROOT | device models, Magic's device generators and the sky130_fd_sc_hd buffers |
 | Magic 8.3 and netgen | drawing the excitation core from layout/excitation_core.tcl, its extraction and LVS |
 | KLayout with its Python module ($PYTHON_EXE) | the kit's DRC deck, run by `signoff`, and the layout plot |
-| Python 3 with pytest | the three-signal calibration of the strobe samples and its tests |
+| Python 3 with pytest | the three-signal calibration of the strobe samples, the model bench, the flow's report reader and their tests |
+| OpenROAD-flow-scripts in $FLOW_HOME (OpenROAD, Yosys) | the sequencer's flow, flow/run_flow.sh (doc/notes/flow.md) |
+| matplotlib (PyPI) | the datasheet's plots and the model sweep's plot, outside CI |
 | `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is listed in signoff/pending |
 
 The kit's sky130_fd_sc_hd SPICE netlist gives its transistors no junction areas. It is used as the kit ships it, so the switch drivers are simulated without drain and source junctions.
@@ -116,8 +134,11 @@ The kit's sky130_fd_sc_hd SPICE netlist gives its transistors no junction areas.
 | spice/ | excitation_core and julion_fe, hand-written SPICE |
 | layout/ | the Magic script that draws the excitation core, and its plot script |
 | rtl/ | julion_sequencer.sv |
-| benches/ | ngspice decks, the board include and the calibration script |
+| benches/ | ngspice decks, the board include, the calibration script, the model bench (benches/model/) and the sequencer's testbenches (benches/sequencer/) |
+| model/ | the real-number model, its testbench and the sweep behind doc/model_sweep.md |
+| flow/ | the sequencer's OpenROAD flow: configuration, SDC, per-corner STA and the report reader |
+| plots/ | the script behind the datasheet's plots |
 | signoff/ | julion.toml (whole front end, kind models), excitation_core.toml (drawn core, kind analog), the locked limits and the pending list |
 | crossings/ | the crossing corners and the script behind doc/crossings.md (`make crossings`, outside CI) |
-| doc/ | design review, design notes, the crossing table and the layout plot |
-| tests/ | unit tests and their cases |
+| doc/ | datasheet, design review, design notes, the crossing table, the model sweep and the plots |
+| tests/ | unit tests, their cases and the planted faults (tests/faults/) |

@@ -1,0 +1,80 @@
+# Real-number model
+
+model/julion_fe_model.sv is a SystemVerilog model of the whole front end with real-valued outputs. It instantiates rtl/julion_sequencer.sv as `sequencer`, so STROBE, CHOP, PHASE and every switch come from the RTL itself. The model evaluates its equations at every clock edge and at every change of a switch, which makes a whole measurement (23 ms) run in well under a second in Icarus Verilog 13. Verilator 5 reads it with `--lint-only --timing` without errors.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk, rst_n, test | input | as on the chip |
+| outp, outn | output, real | IA outputs in volts, common mode VCM |
+| strobe, chop, phase[1:0] | output | from the sequencer |
+
+Every parameter has a typical default, so `julion_fe_model dut(.clk, .rst_n, .test, .outp, .outn, .strobe, .chop, .phase);` runs as it stands. Values come from #() or -P overrides, and a file named by `+model_params=FILE` with one `NAME = value` line per parameter (SI units, `#` for comments) overrides them by name at time zero. An unknown name or a garbled line stops the run. Noise is off unless NOISE = 1, and SEED then fixes the draws.
+
+## Equations
+
+In a drive half the loop current is
+
+    I = (VEX + VREF_ERROR + OFAP_OFFSET - OFAN_OFFSET) / (Rref + Rx / A)
+
+where VREF_ERROR is VREFH - VREFL - VEX and each offset is the Rref pin's level against its reference with the sensor idle. A is OFAN_GAIN in a CHOP-high half, where N steps up by Vx, and OFAP_GAIN in a CHOP-low half, where BP steps down by Vx. Either pass gate must then move by Vx, which costs Vx / A across Rref. In the dead time BYP carries the loop and I has no Rx term.
+
+- The sensor current rises from zero as I (1 - exp(-t / tau)) with tau = Rx / (Rref wG), so each half loses Vx / (Rref wG) of charge (shared/architecture.md, excitation loop). wG is OFAN_WG in CHOP-high halves and OFAP_WG in CHOP-low halves. The residue at STROBE is I exp(-t_settle / tau).
+- Rx carries I - I_leak, with I_leak = LEAK + LEAK_SLOPE Vx + LOOP_CAP I / C_ISO for each half. The last term is the displacement current of the loop nodes that ramp with C1 or C2 (I / C_ISO = 1 V/s at 1 uA).
+- The IA mux gives INP and INN from the selected pair. RREF1 and RREF2 swap places in CHOP-low halves of the reference phase (refx), and the shorted inputs follow the negative side.
+- The IA stores the input difference while its reset is closed. After the reset its output is G (v_in - v_stored + delta_pair + IA_OFFSET + n), settling with IA_TAU between events.
+- G = (Cin / Cfb) / (1 + 1 / (A(v) beta)) with beta = Cfb / (Cin + Cfb + Cpar), and A(v) moves from IA_AOL at rest to IA_AOL_SWING at 0.4 V between the outputs, quadratically in the output.
+- delta_pair is the offset that each pair's switches leave against the shorted inputs: IA_REF_OFFSET (ref) and IA_REFX_OFFSET (refx), and IA_SNS_SQUARE_HIGH Vx^2 and IA_SNS_SQUARE_LOW Vx^2 for the sensor pair in each half. Only their differences reach a reading, (IA_REF_OFFSET - IA_REFX_OFFSET) / 2 on Vref and (IA_SNS_SQUARE_HIGH - IA_SNS_SQUARE_LOW) Vx^2 / 2 on Vx.
+- With noise on, each drive half scales I by 1 + (EXC_NOISE_RMS / VEX) N(0, 1) and adds IA_NOISE_RMS N(0, 1) at the IA input. EXC_NOISE_RMS is the excitation noise at the sensor with Rx = Rref, which is a share of VEX at any Rref. Both are .noise estimates integrated from 10 Hz to 10 kHz, so a draw per half is an estimate as well.
+- Test mode replaces Rx and Rref by RX_TEST and RREF_TEST on the test pair's sense nodes.
+
+Neither C3's droop nor its recharge by K1 to K4 is modelled. The droop moves the loop current by the droop over the OFA gain (3 uV across Rref at 10 uA), in the same way in every phase, so it cancels in the ratio.
+
+## Parameters
+
+benches/model/model_bench.py is the command of bench `model`. It writes its own decks into the run folder, each with the run's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (extracted excitation core, schematics of the other cells), and runs at most three ngspice jobs at once.
+
+| Parameter | Bench | How |
+|---|---|---|
+| VREFL, VREF_ERROR, OFAP_OFFSET, OFAN_OFFSET | loop | operating point of bias, excitation core, test pair, mux and IA, BYP and K3 closed, at the run's Rx |
+| OFAN_GAIN, OFAP_GAIN | loop | Vx over the drop of the voltage across Rref from the idle state, CHA and CHB closed, Rx = 100 kohm |
+| LEAK, LEAK_SLOPE | loop | I(Rref) - I(Rx) in each chop state at Rx = 10 kohm and 100 kohm, sensor pair selected |
+| EXC_NOISE_RMS | loop | .noise of the closed loop at the sensor, CHA closed, Rx = Rref |
+| OFAN_WG, OFAP_WG | startup | transient of the same blocks with the sequencer through the kit's drivers, start-up loss of the second CHOP-high and CHOP-low halves, Vx / (Rref Q) |
+| LOOP_CAP | startup | I(Rref) - I(Rx) at the STROBE less the DC leakage, times C_ISO / I |
+| IA_CIN, IA_CFB | netlist | the IA's MIM units, with the corner's capacitance per area |
+| IA_AOL, IA_AOL_SWING, IA_CPAR, IA_TAU, IA_NOISE_RMS | ia_ac | open-loop gain at 1 mHz, feedback factor at 10 Hz, crossover of the differential loop, .noise with Rx = 50 kohm as in the noise bench |
+| IA_OFFSET, IA_REF_OFFSET, IA_REFX_OFFSET, IA_SNS_SQUARE_HIGH, IA_SNS_SQUARE_LOW | ia_tran | bias, mux and IA through the three phases with the sequencer, the Rref pins at the loop's levels through 1 kohm and the sensor node at the loop's Vx |
+
+The IA bench drives its switches from the sequencer's bridge through 1 kohm, which halves its run time against the kit's buffers (57 s against 100 s for a whole measurement in a development run) and moved the reference reading by 5 uV at the IA input. The operating points run with reltol = 1e-6, because the leakage is 1e-5 of the loop current.
+
+The command writes model_params.txt into the run folder, runs the model's testbench model/model_tb.sv with it at the run's Rx and Rref = 100 kohm, and runs benches/function.sp on the same header and netlist, with spice/julion_fe.spice inlined. Both strobe logs are calibrated by benches/three_signal.py. It prints every parameter (model_*), each run's time, both signed ratio errors, `gap_signed_pp` (model minus transistors) and `gap_pp`, its magnitude, which the row model_agreement holds to 0.1 pp.
+
+## Results
+
+`signoff sim signoff/julion.toml model --corner tt_1v80_27C --at rx=...`, extracted excitation core and schematics of the other cells, three ngspice jobs at once:
+
+| Rx | Model ratio error | Transistor ratio error | gap_pp | Run time |
+|---|---|---|---|---|
+| 10 kohm | -0.0012% | -0.0232% | 0.022 | 208 s |
+| 100 kohm | +0.0076% | -0.0249% | 0.032 | 216 s |
+
+The function bench is the longest job (204 s and 211 s). The block benches took 3 s to 4 s (loop), 58 s (startup), 60 s to 65 s (ia_tran) and 1 s (ia_ac).
+
+| Parameter | Rx = 10 kohm | Rx = 100 kohm |
+|---|---|---|
+| VREF_ERROR, OFAP_OFFSET, OFAN_OFFSET | -261.6 uV, 3.3 uV, -11.9 uV | same |
+| OFAN_GAIN, OFAP_GAIN | 88.7 dB, 89.5 dB | same |
+| OFAN_WG, OFAP_WG (as gain-bandwidth) | 33.3 kHz, 27.1 kHz | 69.9 kHz, 39.5 kHz |
+| LEAK + LEAK_SLOPE Vx, CHOP high and low | 1.7 pA, -1.6 pA | 3.1 pA, 4.6 pA |
+| LOOP_CAP, CHOP high and low | 2.0 pF, 19.5 pF | 1.9 pF, 19.7 pF |
+| IA gain (Cin 4.000 pF, Cfb 1.000 pF, Cpar 2.36 pF, IA_AOL 95.4 dB) | 3.99950 | same |
+| IA_TAU | 1.87 us | same |
+| (IA_REF_OFFSET - IA_REFX_OFFSET) / 2 | 0.47 uV | 0.21 uV |
+| Sensor pair's offset on Vx | -0.002 uV | 9.2 uV |
+| EXC_NOISE_RMS, IA_NOISE_RMS | 50.6 uV, 7.8 uV | same |
+
+The gain-bandwidths that the start-up loss gives differ between the two Rx, because at 100 kohm the first drop of the pass device's current is no longer small and the loop leaves its linear range. The loss does not reach the reading, which is taken 49 cycles later.
+
+The model's error is the leakage (-0.001% to -0.0015%), the reference swap's offset (-0.0002% to -0.0005%), the IA's gain between 40 mV and 400 mV at its output (+0.0004% at 10 kohm) and, at 100 kohm, the sensor pair's offset in CHOP-low halves, where SENSEP sits at -0.1 V (+0.009%). The transistors read about 0.02% more negative at both Rx, and almost all of it sits in the reference phase's CHOP-high half, which reads about 130 uV higher at the output than its CHOP-low half. The IA bench does not show that asymmetry. We take it for the simulator's error on the charge of the IA's floating summing nodes, which doc/notes/ia.md finds in the same half and puts at up to 0.1% with the default tolerance. The IA bench shows that error as well, since its two chop periods of the reference phase differ by 2.5 uV to 3.3 uV at the IA input (0.003% of Vref) although the circuit repeats exactly. The model does not carry it, so the gap is mostly this error.
+
+The sweep of doc/model_sweep.md (model/sweep.py, outside CI) takes the parameter file of the run at Rx = 100 kohm. The OFA gains and gain-bandwidths and the sensor pair's coefficients come from that Rx only and are used at every other Rx and Rref. The sensor pair's offset was measured at two points only (10 mV and 100 mV), and its square law is an assumption that matches both within 0.1 uV. Without noise the model reads -0.0001% to +0.008% over the sweep. With noise one reading scatters by 0.04% to 0.09%, the larger values at Rx = 0.1 Rref, where the IA's 7.8 uV is 0.08% of Vx.
