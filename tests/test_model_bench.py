@@ -100,6 +100,13 @@ def test_garbled_or_short_loop_log_fails():
         model_bench.loop_parameters(points, 10e3)
 
 
+def test_loop_without_a_drop_across_rref_fails():
+    text = case("model_loop_log.txt").replace("loop 100000 high -250.068", "loop 100000 high -246.421")
+    points, _ = model_bench.parse_loop(text)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.loop_parameters(points, 10e3)
+
+
 def test_startup_halves_are_not_swapped():
     halves = {"high": {"iend_na": 1000, "loss_pc": 1.0, "leak_pa": 25, "drive_us": 1526},
               "low": {"iend_na": 1000, "loss_pc": 2.0, "leak_pa": 10, "drive_us": 1526}}

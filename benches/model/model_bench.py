@@ -196,7 +196,9 @@ def loop_parameters(points, rx):
     for state, name in (("high", "OFAN_GAIN"), ("low", "OFAP_GAIN")):
         drop = (points[(largest, "idle")]["vrref_uv"] - points[(largest, state)]["vrref_uv"]) * 1e-6
         vx = abs(points[(largest, state)]["vx_mv"]) * 1e-3
-        params[name] = vx / drop if abs(drop) > 1e-10 else 1e9
+        if drop <= 0:
+            raise BenchError(f"loop bench: the voltage across Rref does not drop in the {state} half ({drop:g} V)")
+        params[name] = vx / drop
 
     for state, name in (("high", "LEAK_HIGH"), ("low", "LEAK_LOW")):
         (rx_a, rx_b) = LEAK_RX

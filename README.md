@@ -59,7 +59,7 @@ Rows of the project's own, in signoff/julion.toml:
 
 The two noise rows stay in signoff/pending and are printed as unmet. Each names the records of three designs that did not reach the limit (doc/notes/excitation-noise/), as its out_of_reach list in signoff/julion.toml.
 
-A whole `.ci/run` takes about 35 minutes on 8 cores, above the 30 minutes that CI aims at. signoff/julion.toml takes most of it, led by the imbalance bench (10 mismatch samples of 82 ms) and the model bench, which runs the function bench again at Rx = 10 and 100 kohm.
+A whole `.ci/run` takes about 43 minutes on 8 cores (`make check` 2575 s, of which signoff/julion.toml 2537 s with 232 s for the planted faults, and signoff/excitation_core.toml 34 s), above the 30 minutes that CI aims at. signoff/julion.toml takes most of it, led by the imbalance bench (10 mismatch samples of 82 ms) and the model bench, which runs the function bench again at Rx = 10 and 100 kohm.
 
 The excitation core is 565 um by 197 um (111249 um2, excitation_core.area_um2). Its layout is drawn by layout/excitation_core.tcl (doc/notes/layout.md):
 
