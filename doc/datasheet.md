@@ -139,7 +139,7 @@ The gain of the IA, VEX and the loop current cancel in the ratio. What remains i
 
 ## Excitation noise and ratio scatter
 
-The excitation noise is the noise of the loop current, seen as a voltage across the sensor. It is 51 uVrms at tt_1v80_27C from 10 Hz to 10 kHz with Rx = Rref = 100 kohm (.noise of the closed loop in one chop state, excitation_noise bench, schematic with the extracted core). Vref and Vx are read 7.8 ms apart, so their noise is uncorrelated, and one reading's ratio scatters by about the noise over Vx, which is 0.051% (0.047% to 0.057% over the corners). The specification's limits of 30 uVrms and 0.03% are not met (see below). Averaging N readings reduces the scatter by the square root of N, so four readings meet 0.03% at every corner. The IA adds 7.9 uVrms input-referred, or 0.008% of Vx at 100 mV.
+The excitation noise is the noise of the loop current, seen as a voltage across the sensor. It is 51 uVrms at tt_1v80_27C from 10 Hz to 10 kHz with Rx = Rref = 100 kohm (.noise of the closed loop in one chop state, excitation_noise bench, schematic with the extracted core). Vref and Vx are read 7.8 ms apart, so their noise is uncorrelated, and one reading's ratio scatters by about the noise over Vx, which is 0.051% (0.047% to 0.057% over the corners). The specification's limits of 30 uVrms and 0.03% are not met (see below). Where the noise of successive readings is independent, averaging N readings divides the scatter by the square root of N, and four readings would give 0.028% at the worst corner. This was estimated, not simulated, and the flicker part of the noise is partly correlated between readings 23 ms apart. The IA adds 7.9 uVrms input-referred, or 0.008% of Vx at 100 mV.
 
 ## Real-number model
 
@@ -155,7 +155,7 @@ The excitation core (both OFAs with their pass devices, the chopper and K1 to K4
 
 ## Main curves
 
-The loop current around the start of a drive half shows the step of the floating electrode. The current drops to about 70% when BYP opens, recovers within 100 us, and settles from a 6% overshoot well before STROBE, 1.5 ms after the start (drive_start bench, tt_1v80_27C, Rx = Rref = 100 kohm, schematic with the extracted core).
+The loop current around the start of a drive half shows the step of the floating electrode. The current drops to about 70% of VEX / Rref when BYP opens, is back at 100% after 80 us to 100 us, overshoots by 4% (CHOP low) to 6% (CHOP high) and is within 1% of VEX / Rref 400 us after the start (drive_start bench, tt_1v80_27C, Rx = Rref = 100 kohm, schematic with the extracted core). At the STROBEs, 1.5 ms after the start, it is within 0.26% of VEX / Rref at every corner (function bench).
 
 ![Loop current at the start of a drive half](drive_start.png)
 
@@ -180,5 +180,5 @@ Test mode does not exercise the pfet OFA's step at the start of a CHOP-low half 
 | Row | Limit | Figure | Reason |
 |---|---|---|---|
 | Excitation noise at the sensor | at most 30 uVrms | 46.8 to 56.8 uVrms | The OTAs' second stages dominate, and their current is held at about 6 nA by the inner loop's stability at Rref = 1 Mohm. Three designs are recorded in doc/notes/ofa.md. |
-| Ratio scatter of one reading | at most 0.03% | 0.047% to 0.057% | It follows from the excitation noise. Four averaged readings meet it. |
+| Ratio scatter of one reading | at most 0.03% | 0.047% to 0.057% | It follows from the excitation noise. |
 | Ratio error, stretch goal | at most 0.05% | up to 0.077% at ss_1v62_0C | About 0.1% of simulator error in the IA's summing nodes at the default tolerance. A stretch goal gates nothing. |
