@@ -86,7 +86,7 @@ make flow-plot     # doc/sequencer_layout.png from the flow's final database
 make crossings     # the crossing corners (doc/crossings.md)
 ```
 
-The sign-off also runs four planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project: the IA's Miller capacitors a digit short (caught by the IA's phase margin), CM2 on the pass device's source in the core's layout script (the OFA phase margin), the test pair's TST driver inverted in the top level (the model's agreement with the transistors) and the IA mux changing pair a cycle early in the RTL (the sequencer bench).
+The sign-off also runs four planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project: the IA's Miller capacitors a digit short (caught by the IA's phase margin), CM2 on the pass device's source in the core's layout script (the OFA phase margin), the test pair's TST driver inverted in the top level (the model's agreement with the transistors) and the IA mux changing pair a cycle early in the RTL (the sequencer bench). doc/notes/planted-faults.md gives their figures.
 
 `make run` prints, among others, `rx_measured_ohm` (the host's Rx from the three phases), `ratio_error_pct`, `offset_uv`, `supply_ua`, the loop current at every STROBE (`iloop_na`), its worst error against VEX / Rref with its sign (`iloop_error_pct`), I(Rref) - I(Rx) at every STROBE (`loop_mismatch_pa`) and the largest magnitude of that difference (`loop_leakage_pa`). `.ci/run` checks the tools, installs pytest, calls `make check` and ends with a line of counts.
 

@@ -1,0 +1,17 @@
+# Planted faults
+
+Four [[fault]] entries in signoff/julion.toml each apply a patch from tests/faults/ to a copy of the project, and the sign-off reruns one row on that copy at every corner that the row names. Each patch is a slip that a designer could make, and each row was chosen for a short bench.
+
+| Fault | Patch | Row that catches it | Figure under the fault (CI) |
+|---|---|---|---|
+| Both IA Miller capacitors a digit short (L = 15 um instead of 150 um) | cells/ia.sch | ia_differential_phase_margin | 38.7 deg at ff_1v98_70C, every corner below 55 deg |
+| CM2 of both OFAs tied to the pass device's source instead of its drain | layout/excitation_core.tcl | ofa_pfet_phase_margin | 0 deg (the step response never settles) |
+| The test pair's TST line driven by an inverter instead of a buffer | spice/julion_fe.spice | model_agreement | 64.3 pp at Rx = 10 kohm, 30.6 pp at 100 kohm |
+| The negative side of the IA mux changing pair at cycle 1 instead of 2 | rtl/julion_sequencer.sv | sequencer_bench | 3234 failed checks |
+
+The third fault moves the model bench's figure. The top level connects the test pair in normal operation, which the transistor-level function bench sees (64% ratio error at Rx = 10 kohm) and the model, whose block benches wire the blocks themselves, does not.
+
+## Failures met on the way
+
+- **Probes of inner nets under a layout fault.** The first run of the layout fault gave no value at all instead of a caught row. benches/core_loop.sp read the OTA tails (xcore.xofap.tail), and a patched layout no longer matches its schematic, so its extracted nets keep geometric names and the probe was undefined, which voids the run. The tail-headroom lines moved into benches/ofa_loop_headroom.spice, which only the bias-cell board (benches/ofa_loop.sp) includes. The margins of core_loop.sp are read at its ports alone and did not change.
+- **A slip that the core does not feel.** Swapping the plates of CM1 in the layout script was tried first. On the present core it moved the worst margins by less than 0.1 deg (75.24 deg and 72.24 deg against 75.17 deg and 72.19 deg, ofa_loop at every corner, extracted), so it could not serve as a fault. The 22 to 25 deg that doc/notes/ofa.md records for the bottom plate belong to the first drawn core (CM1 30 pF, RZ 770 kohm).
