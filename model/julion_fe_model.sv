@@ -24,8 +24,16 @@ module julion_fe_model #(
     parameter real OFAN_OFFSET = -11.9e-6,    // V(RREF2) - VREFL with the sensor idle
     parameter real OFAP_GAIN = 3.0e4,         // DC gain from FB to the pass gate
     parameter real OFAN_GAIN = 2.7e4,
-    parameter real OFAP_WG = 2.5e5,           // gain-bandwidth, rad/s
-    parameter real OFAN_WG = 4.4e5,
+    parameter real OFAP_CROSSOVER = 1.79e3,   // loop crossover, Hz
+    parameter real OFAN_CROSSOVER = 1.80e3,
+    parameter real OFAP_DROP = 4.32,          // share of the current lost as BYP opens, per volt of Vx
+    parameter real OFAN_DROP = 3.34,
+    parameter real OFAP_ONSET = 3.07e-6,      // time constant of that drop
+    parameter real OFAN_ONSET = 1.21e-6,
+    parameter real OFAP_LOSS = 4.04e-5,       // charge lost per half over I, per volt of Vx (s/V)
+    parameter real OFAN_LOSS = 2.28e-5,
+    parameter real OFAP_TAIL = 8.09e-5,       // time constant of the overshoot's decay
+    parameter real OFAN_TAIL = 4.19e-5,
 
     // LEAKAGE, I(Rref) - I(Rx) at each STROBE
     parameter real LEAK_HIGH = 1.6e-12,
@@ -52,8 +60,8 @@ module julion_fe_model #(
     // NOISE
     parameter int NOISE = 0,
     parameter int SEED = 1,
-    parameter real EXC_NOISE_RMS = 50.6e-6,   // at the sensor with Rx = Rref
-    parameter real IA_NOISE_RMS = 7.8e-6
+    parameter real EXC_NOISE_RMS = 55.9e-6,   // at the sensor with Rx = Rref, as a sample holds it
+    parameter real IA_NOISE_RMS = 30.0e-6     // in one sample, referred to the input
 ) (
     input logic clk,
     input logic rst_n,
@@ -85,7 +93,8 @@ module julion_fe_model #(
   // PARAMETER SET
   real rx, rref, vex, vcm, rx_test, rref_test;
   real vrefl, vref_error, ofap_offset, ofan_offset, ofap_gain, ofan_gain;
-  real ofap_wg, ofan_wg;
+  real ofap_crossover, ofan_crossover, ofap_drop, ofan_drop, ofap_onset, ofan_onset;
+  real ofap_loss, ofan_loss, ofap_tail, ofan_tail;
   real leak_high, leak_high_slope, leak_low, leak_low_slope, loop_cap_high, loop_cap_low, c_iso;
   real ia_cin, ia_cfb, ia_cpar, ia_aol, ia_aol_swing, ia_tau, ia_offset;
   real ia_sns_square_high, ia_sns_square_low, ia_ref_offset, ia_refx_offset;
@@ -108,8 +117,16 @@ module julion_fe_model #(
     else if (name == "OFAN_OFFSET") ofan_offset = value;
     else if (name == "OFAP_GAIN") ofap_gain = value;
     else if (name == "OFAN_GAIN") ofan_gain = value;
-    else if (name == "OFAP_WG") ofap_wg = value;
-    else if (name == "OFAN_WG") ofan_wg = value;
+    else if (name == "OFAP_CROSSOVER") ofap_crossover = value;
+    else if (name == "OFAN_CROSSOVER") ofan_crossover = value;
+    else if (name == "OFAP_DROP") ofap_drop = value;
+    else if (name == "OFAN_DROP") ofan_drop = value;
+    else if (name == "OFAP_ONSET") ofap_onset = value;
+    else if (name == "OFAN_ONSET") ofan_onset = value;
+    else if (name == "OFAP_LOSS") ofap_loss = value;
+    else if (name == "OFAN_LOSS") ofan_loss = value;
+    else if (name == "OFAP_TAIL") ofap_tail = value;
+    else if (name == "OFAN_TAIL") ofan_tail = value;
     else if (name == "LEAK_HIGH") leak_high = value;
     else if (name == "LEAK_HIGH_SLOPE") leak_high_slope = value;
     else if (name == "LEAK_LOW") leak_low = value;
@@ -152,8 +169,16 @@ module julion_fe_model #(
     ofan_offset = OFAN_OFFSET;
     ofap_gain = OFAP_GAIN;
     ofan_gain = OFAN_GAIN;
-    ofap_wg = OFAP_WG;
-    ofan_wg = OFAN_WG;
+    ofap_crossover = OFAP_CROSSOVER;
+    ofan_crossover = OFAN_CROSSOVER;
+    ofap_drop = OFAP_DROP;
+    ofan_drop = OFAN_DROP;
+    ofap_onset = OFAP_ONSET;
+    ofan_onset = OFAN_ONSET;
+    ofap_loss = OFAP_LOSS;
+    ofan_loss = OFAN_LOSS;
+    ofap_tail = OFAP_TAIL;
+    ofan_tail = OFAN_TAIL;
     leak_high = LEAK_HIGH;
     leak_high_slope = LEAK_HIGH_SLOPE;
     leak_low = LEAK_LOW;
@@ -198,7 +223,8 @@ module julion_fe_model #(
   // LOOP
   // Both OFAs hold their Rref pin at their reference plus offset, and the pass gate
   // that the sensor step unloads costs Vx / A of the voltage across Rref.
-  real rx_now, rref_now, i_half, step, tau, leak, noise_scale, v_ia_noise, t_drive;
+  real rx_now, rref_now, i_half, step, leak, noise_scale, v_ia_noise, t_drive;
+  real drop, onset, crossover_w, tail, tail_share;
   int direction;  // +1 CHOP high, -1 CHOP low, 0 sensor idle
   logic driving;
 
@@ -210,27 +236,50 @@ module julion_fe_model #(
     return $dist_normal(seed, 0, 1000000) * 1e-6;
   endfunction
 
+  // Share of the half's current missing t seconds after BYP opens. The step of Vx
+  // takes `drop` within `onset`, the loop wins it back at its crossover, and the
+  // overshoot decays with `tail`. The overshoot's share is set so that the
+  // integral equals the start-up loss that the transistors show.
+  function automatic real deficit(real t);
+    return drop * ((1.0 + tail_share) * $exp(-crossover_w * t) - tail_share * $exp(-t / tail)
+                   - $exp(-t / onset));
+  endfunction
+
+  // Current through Rref at time t (s); testbenches read it for the drive-start curve.
+  function automatic real rref_current(real t);
+    if (direction == 0) return loop_voltage() / rref_now;
+    return noise_scale * i_half * (1.0 - deficit(t - t_drive));
+  endfunction
+
   assign driving = !byp && ((cha_e1 && cha_e2) || (chb_e1 && chb_e2));
 
   initial begin
     direction = 0;
     v_ia_noise = 0.0;
+    rref_now = RREF;
   end
 
   always @(driving or ready) begin
     if (driving === 1'b1 && ready) begin
-      real gain, wg;
+      real gain, loss;
 
       rx_now = tst ? rx_test : rx;
       rref_now = tst ? rref_test : rref;
       direction = cha_e1 ? 1 : -1;
       gain = direction > 0 ? ofan_gain : ofap_gain;
-      wg = direction > 0 ? ofan_wg : ofap_wg;
       i_half = loop_voltage() / (rref_now + rx_now / gain);
       step = i_half * rx_now;
 
-      // The sensor current starts from zero and each half loses Vx / (Rref wG).
-      tau = rx_now / (rref_now * wg);
+      // Start-up of the half, recovered by the nfet OFA when CHOP is high
+      drop = (direction > 0 ? ofan_drop : ofap_drop) * step;
+      if (drop > 0.95) drop = 0.95;
+      onset = direction > 0 ? ofan_onset : ofap_onset;
+      crossover_w = 2.0 * 3.14159265358979 * (direction > 0 ? ofan_crossover : ofap_crossover);
+      tail = direction > 0 ? ofan_tail : ofap_tail;
+      loss = (direction > 0 ? ofan_loss : ofap_loss) * step;
+      tail_share = 0.0;
+      if (drop > 0.0 && (1.0 / crossover_w - tail) * (1.0 / crossover_w - tail) > 1e-18)
+        tail_share = (loss / drop + onset - 1.0 / crossover_w) / (1.0 / crossover_w - tail);
 
       // Leakage, and the displacement current of the loop nodes that ramp with C1 or C2
       leak = direction > 0 ? leak_high + leak_high_slope * step + loop_cap_high * i_half / c_iso
@@ -258,7 +307,7 @@ module julion_fe_model #(
       i_loop = loop_voltage() / rref_now;
       i_sensor = 0.0;
     end else begin
-      i_loop = noise_scale * i_half * (1.0 - $exp(-(t - t_drive) / tau));
+      i_loop = rref_current(t);
       i_sensor = direction * (i_loop - leak);
     end
 

@@ -55,6 +55,26 @@ module model_tb;
     $finish;
   end
 
+  // DRIVE START
+  // With +wave the current through Rref is logged every microsecond over the first
+  // 400 us of the third and fourth drive halves, the second chop period after release.
+  initial begin
+    int opening, step;
+
+    if ($test$plusargs("wave")) begin
+      for (opening = 1; opening <= 4; opening++) begin
+        @(negedge dut.byp);
+        if (opening < 3) continue;
+        #0.001;
+        for (step = 0; step <= 400; step++) begin
+          $display("wave %s %0d %.10g", dut.direction > 0 ? "high" : "low", step,
+                   dut.rref_current($realtime * 1e-9));
+          #1000;
+        end
+      end
+    end
+  end
+
   // A stuck sequencer must not leave the run hanging.
   initial begin
     #2000;

@@ -107,18 +107,116 @@ def test_loop_without_a_drop_across_rref_fails():
         model_bench.loop_parameters(points, 10e3)
 
 
-def test_startup_halves_are_not_swapped():
+def start_wave(openings, shapes, current=1e-6, step=0.5e-6, stop=6e-3):
+    """Current through Rref with each half's deficit starting at its opening."""
+    rows = []
+    for k in range(int(stop / step) + 1):
+        t = k * step
+        value = current
+        for state, opening in openings.items():
+            if opening <= t < opening + 1.6e-3:
+                value = current * (1 - model_bench.deficit(t - opening, *shapes[state]))
+        rows.append([t, value])
+    return rows
+
+
+def test_startup_fit_recovers_each_half():
+    # Rx = 10 kohm and 1 uA, so Vx = 10 mV; the halves differ, so a swap shows.
+    openings = {"high": 1e-3, "low": 3e-3}
+    truth = {"high": (0.03, 1.5e-6, 1800.0, 8e-5), "low": (0.05, 3e-6, 2000.0, 1.2e-4)}
+    losses = {"high": 4e-6 * 0.03, "low": 6e-6 * 0.05}
+    shapes = {state: truth[state] + (model_bench.tail_share(losses[state], truth[state][0], truth[state][1],
+                                                           truth[state][2], truth[state][3]),)
+              for state in truth}
+    wave = start_wave(openings, shapes)
+    halves = {state: {"iend_na": 1000, "loss_pc": losses[state] * 1e6, "leak_pa": 0, "drive_us": 1526}
+              for state in truth}
+    leakage = {"high": (0.0, 0.0), "low": (0.0, 0.0)}
+    crossovers = {state: truth[state][2] for state in truth}
+    params = model_bench.startup_parameters(halves, openings, wave, crossovers, 10e3, 100e3, leakage)
+    for state, ofa in (("high", "OFAN"), ("low", "OFAP")):
+        assert params[f"{ofa}_CROSSOVER"] == truth[state][2]
+        assert params[f"{ofa}_LOSS"] == pytest.approx(losses[state] / 0.01)
+        assert params[f"{ofa}_DROP"] == pytest.approx(truth[state][0] / 0.01, rel=0.05)
+    gaps = model_bench.start_gap({state: {k: 1e-6 * (1 - model_bench.deficit(k * 1e-6, *shapes[state]))
+                                          for k in range(401)} for state in truth},
+                                 wave, openings, 0.1, 100e3)
+    assert max(gaps.values()) < 0.01
+    with pytest.raises(model_bench.BenchError):
+        model_bench.startup_parameters({**halves, "low": {**halves["low"], "loss_pc": -0.1}}, openings, wave,
+                                       crossovers, 10e3, 100e3, leakage)
+
+
+def test_loop_capacitance_from_the_leakage_at_the_strobe():
+    openings = {"high": 1e-3, "low": 3e-3}
+    shape = (0.03, 1.5e-6, 1800.0, 8e-5, 0.0)
+    wave = start_wave(openings, {"high": shape, "low": shape})
     halves = {"high": {"iend_na": 1000, "loss_pc": 1.0, "leak_pa": 25, "drive_us": 1526},
               "low": {"iend_na": 1000, "loss_pc": 2.0, "leak_pa": 10, "drive_us": 1526}}
     leakage = {"high": (5e-12, 0.0), "low": (10e-12, 0.0)}
-    params = model_bench.startup_parameters(halves, 10e3, 100e3, leakage)
-    # Vx = 10 mV, so wG = Vx / (Rref Q)
-    assert params["OFAN_WG"] == pytest.approx(1e5)
-    assert params["OFAP_WG"] == pytest.approx(5e4)
+    params = model_bench.startup_parameters(halves, openings, wave, {"high": 1800.0, "low": 1800.0},
+                                            10e3, 100e3, leakage)
     assert params["LOOP_CAP_HIGH"] == pytest.approx(20e-12)
     assert params["LOOP_CAP_LOW"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_start_gap_takes_the_worse_half_in_either_order():
+    openings = {"high": 1e-3, "low": 3e-3}
+    wave = start_wave(openings, {"high": (0, 1e-6, 1e3, 1e-4, 0), "low": (0, 1e-6, 1e3, 1e-4, 0)})
+    flat = {k: 1e-6 for k in range(401)}
+    for worse in ("high", "low"):
+        model = {"high": dict(flat), "low": dict(flat)}
+        model[worse][200] = 1.02e-6
+        other = "low" if worse == "high" else "high"
+        model[other][100] = 0.99e-6
+        gaps = model_bench.start_gap(model, wave, openings, 0.1, 100e3)
+        assert gaps[worse] == pytest.approx(2.0)
+        assert gaps[other] == pytest.approx(1.0)
+
+
+def test_incomplete_model_wave_fails():
+    text = "\n".join(f"wave high {k} 1e-6" for k in range(401))
     with pytest.raises(model_bench.BenchError):
-        model_bench.startup_parameters({**halves, "low": {**halves["low"], "loss_pc": -0.1}}, 10e3, 100e3, leakage)
+        model_bench.parse_wave(text)
+    text += "\n" + "\n".join(f"wave low {k} 1e-6" for k in range(401) if k != 7)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_wave(text)
+
+
+def test_openings_need_both_halves():
+    assert model_bench.parse_openings("startup_open high 4e-3\nstartup_open low 6e-3\n") == {
+        "high": 4e-3, "low": 6e-3}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.parse_openings("startup_open high 4e-3\n")
+
+
+def test_crossover_of_a_known_loop_gain():
+    rows = [[10 ** (1 + k / 20), 40 - 20 * (k / 20)] for k in range(80)]
+    assert model_bench.crossover(rows) == pytest.approx(1000.0, rel=1e-6)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.crossover([[f, 10.0] for f, _ in rows])
+
+
+def test_filtered_noise_of_a_flat_density():
+    density = 100e-9
+    rows = [[10 ** (k / 200), density] for k in range(1401)]
+    expected = density * math.sqrt(1000 * (math.atan(1e7 / 1000) - math.atan(1 / 1000)))
+    assert model_bench.filtered_noise(rows, 1000.0) == pytest.approx(expected, rel=1e-3)
+    assert model_bench.filtered_noise(rows, 2000.0) > model_bench.filtered_noise(rows, 1000.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.filtered_noise(rows, 0.0)
+
+
+def test_garbled_or_missing_table_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" 1.0 2.0\n 2.0 oops\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_table(str(path), 2)
+    path.write_text(" 2.0 2.0\n 1.0 3.0\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_table(str(path), 2)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_table(str(tmp_path / "missing.txt"), 2)
 
 
 def test_missing_startup_half_fails():
@@ -173,7 +271,7 @@ def test_ia_capacitors_from_the_netlist():
 
 
 def test_ia_log_missing_a_value_fails():
-    text = "\n".join(f"ia_ac {name} 1" for name in ["mim_ca", "mim_dw", "aol", "beta", "crossover", "noise_uv",
+    text = "\n".join(f"ia_ac {name} 1" for name in ["mim_ca", "mim_dw", "aol", "beta", "crossover", "output_noise_uv",
                                                     "aol_pos"])
     with pytest.raises(model_bench.BenchError):
         model_bench.parse_ia_ac(text)
@@ -193,6 +291,21 @@ def test_model_reads_its_offsets_with_the_right_sign(tmp_path):
     model_bench.write_parameters(path, params, [])
     text = model_bench.run_model(str(tmp_path), ROOT, str(path))
     assert model_bench.ratio_error_pct(text, False, 10e3, 100e3) == pytest.approx(-0.01, abs=1e-5)
+
+
+def test_model_drive_start_follows_its_equation(tmp_path):
+    # Rx = Rref = 100 kohm and ideal OFAs, so Vx = 0.1 V and the CHOP-high half's
+    # deficit is 0.3 at its deepest, with the overshoot share that the loss sets.
+    params = {"RX": 100e3, "RREF": 100e3, "VREF_ERROR": 0.0, "OFAP_OFFSET": 0.0, "OFAN_OFFSET": 0.0,
+              "OFAP_GAIN": 1e12, "OFAN_GAIN": 1e12, "OFAN_CROSSOVER": 2000.0, "OFAN_DROP": 3.0,
+              "OFAN_ONSET": 2e-6, "OFAN_LOSS": 3e-5, "OFAN_TAIL": 1.5e-4}
+    path = tmp_path / "params.txt"
+    model_bench.write_parameters(path, params, [])
+    waves = model_bench.parse_wave(model_bench.run_model(str(tmp_path), ROOT, str(path), extra=("+wave",)))
+    share = model_bench.tail_share(3e-6, 0.3, 2e-6, 2000.0, 1.5e-4)
+    for k in (0, 3, 50, 150, 400):
+        expected = 1e-6 * (1 - model_bench.deficit(k * 1e-6, 0.3, 2e-6, 2000.0, 1.5e-4, share))
+        assert waves["high"][k] == pytest.approx(expected, rel=1e-6)
 
 
 def test_model_rejects_an_unknown_or_garbled_parameter(tmp_path):

@@ -118,6 +118,14 @@ CORE = """xcore vdd 0 ib_ofap ib_ofan vrefh vrefl rref1 rref2 bp bn rref1 rref2 
 """
 
 
+# The loop deck breaks each OFA's loop at its sense pin for the crossover.
+CORE_PROBED = """xcore vdd 0 ib_ofap ib_ofan vrefh vrefl fbp fbn bp bn rref1 rref2 e1 e2
++ k1_n k2 k3 k4 cha_e1 cha_e2 chb_e1 chb_e2 byp excitation_core
+vprobep fbp rref1 dc 0 ac 0
+vproben fbn rref2 dc 0 ac 0
+"""
+
+
 CORE_CONTROLS = ["k1_n", "k2", "k3", "k4", "cha_e1", "cha_e2", "chb_e1", "chb_e2", "byp"]
 MUX_CONTROLS = ["ia_rst", "p_sns", "p_ref", "p_refx", "p_tref", "p_trefx", "p_tsns",
                 "n_sns", "n_ref", "n_refx", "n_tref", "n_trefx", "n_tsns", "short", "tst"]
@@ -184,9 +192,10 @@ PIN_DRIVERS = {name: (None, name) for name in ["strobe", "chop", "phase1", "phas
 
 
 # LOOP AT DC
-def loop_deck(paths, rx_values, rref, vdd):
+def loop_deck(paths, rx_values, rref, vdd, rx_run=None):
     """Operating points of the whole loop in the dead time and in both halves,
-    and .noise of the closed loop with Rx = Rref."""
+    the loop gain of the OFA that recovers each half, and .noise of the closed
+    loop with Rx = Rref."""
     states = {
         "idle": {"byp", "k3"},
         "high": {"cha_e1", "cha_e2"},
@@ -196,7 +205,8 @@ def loop_deck(paths, rx_values, rref, vdd):
     all_levels = ["byp", "k3", "cha_e1", "cha_e2", "chb_e1", "chb_e2"]
     text = header("Julion model parameters: loop current, OFA offsets and leakage at DC", paths)
     text += ".option reltol=1e-6 vntol=1e-9 abstol=1e-15\n"
-    text += BOARD + BLOCKS + CORE + LOOP_BOARD.replace("{rref}", f"{rref:g}").replace("{rx}", f"{rx_values[0]:g}")
+    text += BOARD + BLOCKS + CORE_PROBED
+    text += LOOP_BOARD.replace("{rref}", f"{rref:g}").replace("{rx}", f"{rx_values[0]:g}")
     text += static_controls(common, CORE_CONTROLS + MUX_CONTROLS)
     text += """
 * CHARGE STATE AT A STROBE
@@ -229,8 +239,23 @@ let vx_mv = 1e3 * v(x)
 echo "loop {rx:g} {state} $&vrref_uv $&ofap_uv $&ofan_uv $&vref_uv $&vrefl_mv $&leak_pa $&iref_na $&vx_mv"
 destroy all
 """
+    # The nfet OFA recovers a CHOP-high half and the pfet OFA a CHOP-low half.
+    text += f"alter rx = {rx_run if rx_run is not None else rx_values[-1]:g}\n"
+    for state, probe, node, sense in (("high", "vproben", "rref2", "fbn"), ("low", "vprobep", "rref1", "fbp")):
+        for name in all_levels:
+            level = f"{vdd:g}" if name in states[state] else "0"
+            text += f"alter v{name}_level dc = {level}\n"
+        text += f"""alter @{probe}[acmag] = 1
+ac dec 40 10 1meg
+let loop_db = db(-v({node}) / v({sense}))
+echo "loop_gain {state} written"
+wrdata loop_gain_{state}.txt loop_db
+alter @{probe}[acmag] = 0
+destroy all
+"""
     text += f"""
 * EXCITATION NOISE, CHOP HIGH, Rx = Rref
+* The spectrum is written out, so that the IA's closed-loop response can weight it.
 alter rx = {rref:g}
 alter vbyp_level dc = 0
 alter vk3_level dc = 0
@@ -238,7 +263,9 @@ alter vcha_e1_level dc = {vdd:g}
 alter vcha_e2_level dc = {vdd:g}
 alter vchb_e1_level dc = 0
 alter vchb_e2_level dc = 0
-noise v(x) vvex dec 20 10 10k 1
+noise v(x) vvex dec 20 10 1meg
+setplot noise1
+wrdata excitation_noise_spectrum.txt onoise_spectrum
 setplot noise2
 let excitation_noise_uv = 1e6 * onoise_total
 echo "excitation_noise $&excitation_noise_uv"
@@ -282,7 +309,13 @@ let leak_pa = 1e12 * (r{half} - {sign} * i{half})
 let drive_us = 1e6 * (s{half} - t{half})
 echo "startup {name} $&iend_na $&loss_pc $&leak_pa $&drive_us"
 """
-    text += 'echo "startup_done"\n.endc\n.end\n'
+        text += f'echo "startup_open {name} $&t{half}"\n'
+    text += f"""linearize i(vrref)
+wrdata startup_wave.txt i(vrref)
+echo "startup_done"
+.endc
+.end
+"""
     return text
 
 
@@ -400,9 +433,11 @@ echo "ia_ac crossover $&crossover"
 alter @iop[acmag] = 0
 alter @ion[acmag] = 0
 alter @vsig[acmag] = 1
-noise v(outp,outn) vsig dec 20 10 10k
-let noise_uv = 1e6 * inoise_total
-echo "ia_ac noise_uv $&noise_uv"
+* The host samples the outputs at an instant, so the noise is taken over the
+* whole band; the bench divides it by the closed-loop gain.
+noise v(outp,outn) vsig dec 20 10 10meg
+let output_noise_uv = 1e6 * onoise_total
+echo "ia_ac output_noise_uv $&output_noise_uv"
 
 * Open-loop gain with the outputs held 0.4 V apart, stage 1 released
 alter @isp[acmag] = 0.5

@@ -20,6 +20,8 @@ RREF = 100e3
 VEX = 0.1
 C_ISO = 1e-6
 LEAK_RX = (10e3, 100e3)
+START_WINDOW = 400e-6
+START_STEP = 1e-6
 NGSPICE_JOBS = 3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR_LINE = re.compile(r"\b(error|fatal)\b|no such (vector|variable)|not available|mismatched|measure.*fail", re.I)
@@ -35,8 +37,16 @@ FIGURES = {
     "OFAN_OFFSET": ("model_ofan_offset_uv", 1e6),
     "OFAP_GAIN": ("model_ofap_gain", 1),
     "OFAN_GAIN": ("model_ofan_gain", 1),
-    "OFAP_WG": ("model_ofap_gbw_khz", 1e-3 / (2 * math.pi)),
-    "OFAN_WG": ("model_ofan_gbw_khz", 1e-3 / (2 * math.pi)),
+    "OFAP_CROSSOVER": ("model_ofap_crossover_khz", 1e-3),
+    "OFAN_CROSSOVER": ("model_ofan_crossover_khz", 1e-3),
+    "OFAP_DROP": ("model_ofap_drop_pct_per_v", 100),
+    "OFAN_DROP": ("model_ofan_drop_pct_per_v", 100),
+    "OFAP_ONSET": ("model_ofap_onset_us", 1e6),
+    "OFAN_ONSET": ("model_ofan_onset_us", 1e6),
+    "OFAP_LOSS": ("model_ofap_loss_us_per_v", 1e6),
+    "OFAN_LOSS": ("model_ofan_loss_us_per_v", 1e6),
+    "OFAP_TAIL": ("model_ofap_tail_us", 1e6),
+    "OFAN_TAIL": ("model_ofan_tail_us", 1e6),
     "LEAK_HIGH": ("model_leak_high_pa", 1e12),
     "LEAK_HIGH_SLOPE": ("model_leak_high_slope_pa_per_v", 1e12),
     "LEAK_LOW": ("model_leak_low_pa", 1e12),
@@ -124,8 +134,75 @@ def parse_startup(text):
     return halves
 
 
+def parse_openings(text):
+    """Times at which BYP opens for the two logged halves of the start-up bench."""
+    openings = {}
+    for words in fields(text, "startup_open", 2):
+        if words[0] not in ("high", "low") or words[0] in openings:
+            raise BenchError(f"startup bench: unexpected or repeated opening {words[0]!r}")
+        openings[words[0]] = number(words[1])
+    if set(openings) != {"high", "low"} or min(openings.values()) <= 0:
+        raise BenchError(f"startup bench: BYP openings {openings}")
+    return openings
+
+
+def read_table(path, columns):
+    """Rows of numbers from an ngspice wrdata file (x y pairs; only the first
+    pair's columns are kept)."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for line in handle:
+                words = line.split()
+                if not words:
+                    continue
+                if len(words) < columns:
+                    raise BenchError(f"{os.path.basename(path)}: short line {line.strip()!r}")
+                rows.append([number(word, line) for word in words[:columns]])
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if len(rows) < 2 or any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise BenchError(f"{os.path.basename(path)}: fewer than two rows or an axis that does not rise")
+    return rows
+
+
+def crossover(rows):
+    """First frequency at which a loop gain in dB falls through 0 dB, log-interpolated."""
+    for (f_a, g_a), (f_b, g_b) in zip(rows, rows[1:]):
+        if g_a >= 0 > g_b:
+            share = g_a / (g_a - g_b)
+            return f_a * math.exp(share * math.log(f_b / f_a))
+    raise BenchError("loop gain never falls through 0 dB")
+
+
+def sample(rows, times):
+    """Linear interpolation of a waveform (time, value) at each of `times`."""
+    values = []
+    index = 1
+    for moment in times:
+        if moment < rows[0][0] or moment > rows[-1][0]:
+            raise BenchError(f"waveform does not cover {moment:g} s")
+        while rows[index][0] < moment:
+            index += 1
+        (t_a, v_a), (t_b, v_b) = rows[index - 1], rows[index]
+        values.append(v_a + (v_b - v_a) * (moment - t_a) / (t_b - t_a))
+    return values
+
+
+def filtered_noise(rows, corner_hz):
+    """RMS of a noise density spectrum (Hz, V/rtHz) through a first-order low-pass."""
+    if corner_hz <= 0:
+        raise BenchError(f"low-pass corner {corner_hz:g} Hz")
+    power = 0.0
+    for (f_a, d_a), (f_b, d_b) in zip(rows, rows[1:]):
+        w_a = d_a * d_a / (1 + (f_a / corner_hz) ** 2)
+        w_b = d_b * d_b / (1 + (f_b / corner_hz) ** 2)
+        power += 0.5 * (w_a + w_b) * (f_b - f_a)
+    return math.sqrt(power)
+
+
 def parse_ia_ac(text):
-    names = ["mim_ca", "mim_dw", "aol", "beta", "crossover", "noise_uv", "aol_pos", "aol_neg"]
+    names = ["mim_ca", "mim_dw", "aol", "beta", "crossover", "output_noise_uv", "aol_pos", "aol_neg"]
     values = {}
     for words in fields(text, "ia_ac", 2):
         if words[0] not in names or words[0] in values:
@@ -214,36 +291,144 @@ def loop_parameters(points, rx):
     return params
 
 
-def startup_parameters(halves, rx, rref, leakage, c_iso=C_ISO):
-    """Gain-bandwidths from each half's start-up loss Vx / (Rref wG), and the
-    capacitance of the loop nodes whose displacement current adds to the DC
-    leakage at the STROBE."""
+def deficit(t, drop, onset, crossover_hz, tail, share):
+    """Share of a half's current missing t seconds after BYP opens, as the model has it."""
+    w = 2 * math.pi * crossover_hz
+    return drop * ((1 + share) * math.exp(-w * t) - share * math.exp(-t / tail) - math.exp(-t / onset))
+
+
+def tail_share(loss_time, drop, onset, crossover_hz, tail):
+    """Share of the overshoot that makes the deficit's integral equal the loss (s)."""
+    span = 1 / (2 * math.pi * crossover_hz) - tail
+    if drop <= 0 or abs(span) < 1e-9:
+        return 0.0
+    return (loss_time / drop + onset - 1 / (2 * math.pi * crossover_hz)) / span
+
+
+def nelder_mead(cost, start, scale, iterations=600):
+    """Plain downhill simplex; returns the best point found."""
+    points = [list(start)] + [[value + (scale[k] if k == index else 0) for k, value in enumerate(start)]
+                              for index in range(len(start))]
+    costs = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = sorted(range(len(points)), key=costs.__getitem__)
+        points = [points[k] for k in order]
+        costs = [costs[k] for k in order]
+        centre = [sum(point[k] for point in points[:-1]) / (len(points) - 1) for k in range(len(start))]
+        worst = points[-1]
+        reflected = [2 * c - w for c, w in zip(centre, worst)]
+        cost_r = cost(reflected)
+        if cost_r < costs[0]:
+            expanded = [3 * c - 2 * w for c, w in zip(centre, worst)]
+            cost_e = cost(expanded)
+            points[-1], costs[-1] = (expanded, cost_e) if cost_e < cost_r else (reflected, cost_r)
+        elif cost_r < costs[-2]:
+            points[-1], costs[-1] = reflected, cost_r
+        else:
+            contracted = [(c + w) / 2 for c, w in zip(centre, worst)]
+            cost_c = cost(contracted)
+            if cost_c < costs[-1]:
+                points[-1], costs[-1] = contracted, cost_c
+            else:
+                best = points[0]
+                points = [best] + [[(b + x) / 2 for b, x in zip(best, point)] for point in points[1:]]
+                costs = [costs[0]] + [cost(point) for point in points[1:]]
+    best = min(range(len(points)), key=costs.__getitem__)
+    return points[best]
+
+
+def fit_start(current, times, crossover_hz, loss_time):
+    """Drop, onset and overshoot decay that bring the model's deficit closest, by
+    its largest difference, to a half's measured current, given the loop's
+    crossover and the half's loss. `current` is the share of the half's settled
+    current at each of `times` after BYP opens."""
+    floor = min(current)
+    if not 0 < floor < 1:
+        raise BenchError(f"startup bench: least current {floor:g} of the settled one")
+
+    def unpack(point):
+        return point[0], math.exp(point[1]), math.exp(point[2])
+
+    def cost(point):
+        drop, onset, tail = unpack(point)
+        if not 0 < drop < 1 or onset > 50e-6 or tail > 5e-3:
+            return 1e9
+        share = tail_share(loss_time, drop, onset, crossover_hz, tail)
+        return max(abs(1 - deficit(t, drop, onset, crossover_hz, tail, share) - value)
+                   for t, value in zip(times, current))
+
+    # The largest difference has corners, so the simplex starts from three decays.
+    fits = [nelder_mead(cost, [1 - floor, math.log(2e-6), math.log(tail)], [0.05, 0.5, 0.5], 1500)
+            for tail in (3e-5, 1e-4, 3e-4)]
+    return unpack(min(fits, key=cost))
+
+
+def startup_parameters(halves, openings, wave, crossovers, rx, rref, leakage, c_iso=C_ISO):
+    """Each half's start-up from the transistors: the loop's crossover from the loop
+    gain, the loss from the sensor's charge, drop, onset and overshoot decay fitted
+    to the current through Rref; and the capacitance of the loop nodes whose
+    displacement current adds to the DC leakage at the STROBE."""
     params = {"C_ISO": c_iso}
-    for state, gbw, cap in (("high", "OFAN_WG", "LOOP_CAP_HIGH"), ("low", "OFAP_WG", "LOOP_CAP_LOW")):
+    times = [k * START_STEP for k in range(int(round(START_WINDOW / START_STEP)) + 1)]
+    for state, ofa, cap in (("high", "OFAN", "LOOP_CAP_HIGH"), ("low", "OFAP", "LOOP_CAP_LOW")):
         half = halves[state]
         current = half["iend_na"] * 1e-9
         loss = half["loss_pc"] * 1e-12
         if current <= 0 or loss <= 0:
             raise BenchError(f"startup bench: {state} half current {current} A, loss {loss} C")
         vx = current * rx
-        params[gbw] = vx / (rref * loss)
+        settled = sample(wave, [openings[state] + half["drive_us"] * 1e-6])[0]
+        shape = [value / settled for value in sample(wave, [openings[state] + t for t in times])]
+        drop, onset, tail = fit_start(shape, times, crossovers[state], loss / current)
+        params[f"{ofa}_CROSSOVER"] = crossovers[state]
+        params[f"{ofa}_DROP"] = drop / vx
+        params[f"{ofa}_ONSET"] = onset
+        params[f"{ofa}_LOSS"] = loss / current / vx
+        params[f"{ofa}_TAIL"] = tail
         dc = leakage[state][0] + leakage[state][1] * vx
         params[cap] = (half["leak_pa"] * 1e-12 - dc) * c_iso / current
     return params
 
 
+def parse_wave(text):
+    """The model's current through Rref after BYP opens, by half and microsecond."""
+    waves = {"high": {}, "low": {}}
+    for words in fields(text, "wave", 3):
+        if words[0] not in waves:
+            raise BenchError(f"model: unknown half {words[0]!r}")
+        waves[words[0]][int(number(words[1]))] = number(words[2])
+    for state, wave in waves.items():
+        if sorted(wave) != list(range(len(wave))) or len(wave) * START_STEP < START_WINDOW:
+            raise BenchError(f"model: drive-start log of the {state} half is incomplete")
+    return waves
+
+
+def start_gap(model_waves, wave, openings, vex, rref):
+    """Largest difference between the model's and the transistors' current through
+    Rref over the first 400 us of each half, in percent of VEX / Rref."""
+    gaps = {}
+    for state, model in model_waves.items():
+        steps = sorted(model)
+        measured = sample(wave, [openings[state] + k * START_STEP for k in steps])
+        gaps[state] = max(abs(model[k] - value) for k, value in zip(steps, measured)) / (vex / rref) * 100
+    return gaps
+
+
 def ia_parameters(ac, cin, cfb):
-    if not (0 < ac["beta"] < 1) or ac["aol"] <= 1 or ac["crossover"] <= 0:
+    """The IA's capacitors, gain and bandwidth. Its noise in one sample is the whole
+    band's output noise over the closed-loop gain."""
+    if not (0 < ac["beta"] < 1) or ac["aol"] <= 1 or ac["crossover"] <= 0 or ac["output_noise_uv"] <= 0:
         raise BenchError(f"IA bench: values out of range: {ac}")
-    return {
+    params = {
         "IA_CIN": cin,
         "IA_CFB": cfb,
         "IA_CPAR": cfb / ac["beta"] - cin - cfb,
         "IA_AOL": ac["aol"],
         "IA_AOL_SWING": (ac["aol_pos"] + ac["aol_neg"]) / 2,
         "IA_TAU": 1 / (2 * math.pi * ac["crossover"]),
-        "IA_NOISE_RMS": ac["noise_uv"] * 1e-6,
     }
+    params["IA_NOISE_RMS"] = ac["output_noise_uv"] * 1e-6 / ia_gain(params, 0.0)
+    return params
 
 
 def second_period(records, phase):
@@ -423,7 +608,7 @@ def main():
             startup_job = pool.submit(ngspice, folder, "startup", decks.startup_deck(paths, vvp, RREF),
                                       "startup_done")
             rx_values = list(LEAK_RX) + ([rx] if rx not in LEAK_RX else [])
-            loop_job = pool.submit(ngspice, folder, "loop", decks.loop_deck(paths, rx_values, RREF, vdd),
+            loop_job = pool.submit(ngspice, folder, "loop", decks.loop_deck(paths, rx_values, RREF, vdd, rx),
                                    "loop_done")
             loop_text, times["loop"] = loop_job.result()
             points, excitation_noise = parse_loop(loop_text)
@@ -446,7 +631,12 @@ def main():
         params.update(loop_parameters(points, rx))
         leakage = {state: (params[f"LEAK_{state.upper()}"], params[f"LEAK_{state.upper()}_SLOPE"])
                    for state in ("high", "low")}
-        params.update(startup_parameters(parse_startup(startup_text), rx, RREF, leakage))
+        openings = parse_openings(startup_text)
+        wave = read_table(os.path.join(folder, "startup_wave.txt"), 2)
+        crossovers = {state: crossover(read_table(os.path.join(folder, f"loop_gain_{state}.txt"), 2))
+                      for state in ("high", "low")}
+        params.update(startup_parameters(parse_startup(startup_text), openings, wave, crossovers,
+                                         rx, RREF, leakage))
         ac = parse_ia_ac(ia_ac_text)
         params.update(ia_parameters(ac, *ia_capacitors(netlist, ac["mim_ca"], ac["mim_dw"])))
         try:
@@ -454,14 +644,21 @@ def main():
         except three_signal.SampleError as error:
             raise BenchError(f"IA bench: {error}") from error
         params.update(offset_parameters(ia_records, params, levels[0] - levels[1], *amplitudes))
-        params["EXC_NOISE_RMS"] = excitation_noise * 1e-6
+        # The excitation noise reaches a sample through the IA's closed-loop bandwidth.
+        spectrum = read_table(os.path.join(folder, "excitation_noise_spectrum.txt"), 2)
+        params["EXC_NOISE_RMS"] = filtered_noise(spectrum, ac["crossover"])
+        if not 0 < params["EXC_NOISE_RMS"] <= excitation_noise * 1e-6 * 1.001:
+            raise BenchError(f"loop bench: filtered excitation noise {params['EXC_NOISE_RMS']:g} V "
+                             f"against {excitation_noise:g} uV over the whole band")
         params_path = os.path.join(folder, "model_params.txt")
         write_parameters(params_path, params, [
             f"block benches of bench model at {corner}, Rx {rx:g} ohm, Rref {RREF:g} ohm",
             f"netlist: {netlist_cells(netlist)}"])
 
         # COMPARISON
-        model_error = ratio_error_pct(run_model(folder, root, params_path), False, rx, RREF)
+        model_text = run_model(folder, root, params_path, extra=("+wave",))
+        model_error = ratio_error_pct(model_text, False, rx, RREF)
+        start_gaps = start_gap(parse_wave(model_text), wave, openings, VEX, RREF)
         transistor_error = ratio_error_pct(function_log, True)
         gap_pp, gap_signed = gap(model_error, transistor_error)
     except (BenchError, OSError, ValueError) as error:
@@ -476,6 +673,9 @@ def main():
     print(f"transistor_ratio_error_pct = {transistor_error:.6g}")
     print(f"gap_signed_pp = {gap_signed:.6g}")
     print(f"gap_pp = {gap_pp:.6g}")
+    for state, value in start_gaps.items():
+        print(f"start_gap_{state}_pp = {value:.6g}")
+    print(f"start_gap_pp = {max(start_gaps.values()):.6g}")
     return 0
 
 
