@@ -1,15 +1,18 @@
 # Planted faults
 
-Four [[fault]] entries in signoff/julion.toml each apply a patch from tests/faults/ to a copy of the project, and the sign-off reruns one row on that copy at every corner that the row names. Each patch is a slip that a designer could make, and each row was chosen for a short bench.
+Five [[fault]] entries in signoff/julion.toml each apply a patch from tests/faults/ to a copy of the project, and the sign-off reruns one row on that copy at every corner that the row names. Each patch is a slip that a designer could make, and each row was chosen for a short bench.
 
 | Fault | Patch | Row that catches it | Figure under the fault (CI) |
 |---|---|---|---|
 | Both IA Miller capacitors a digit short (L = 15 um instead of 150 um) | cells/ia.sch | ia_differential_phase_margin | 38.7 deg at ff_1v98_70C, every corner below 55 deg |
 | CM2 of both OFAs tied to the pass device's source instead of its drain | layout/excitation_core.tcl | ofa_pfet_phase_margin | 0 deg (the step response never settles) |
 | The test pair's TST line driven by an inverter instead of a buffer | spice/julion_fe.spice | model_agreement | 64.3 pp at Rx = 10 kohm, 30.6 pp at 100 kohm |
+| The IA mux's swapped reference switches (MPRX, MNRX) wired like the plain reference pair | cells/ia_mux.sch | function_typical | 712488% (development run, `signoff sim` of function at tt_1v80_27C, Rx = 50 kohm, on a patched copy) |
 | The negative side of the IA mux changing pair at cycle 1 instead of 2 | rtl/julion_sequencer.sv | sequencer_bench | 3234 failed checks |
 
-The third fault moves the model bench's figure. The top level connects the test pair in normal operation, which the transistor-level function bench sees (64% ratio error at Rx = 10 kohm) and the model, whose block benches wire the blocks themselves, does not.
+The third fault moves the model bench's figure. The top level connects the test pair in normal operation, which the transistor-level function bench sees (64% ratio error at Rx = 10 kohm) and the model, whose block benches wire the blocks themselves, does not. That fault shows only that the model does not see the top level, which ratio_error catches as well.
+
+The fourth fault sits in a cell that the model's block benches use. Without the swap the CHOP-low half of the reference phase reads +Vref, so Vref - Voff falls to about zero and the ratio error explodes. The model's IA bench reads the same mux: its ia_tran deck from a model run at tt_1v80_27C and Rx = 100 kohm, rerun once on the patched mux, gives IA_REFX_OFFSET = +199511 uV (about twice Vref) against -1.2 uV, so the fault moves a figure of the model. The model bench's agreement row was not run under the fault. The row that catches it is function_typical, one function run at tt_1v80_27C.
 
 ## Failures met on the way
 
