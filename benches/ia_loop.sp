@@ -65,8 +65,6 @@ lhsp xia.sp hsp 1u
 rhsp hsp xia.vcmi 1e15
 lhsn xia.sn hsn 1u
 rhsn hsn xia.vcmi 1e15
-lhx xia.x1 hx 1u
-rhx hx xia.x2 1e15
 lho outp ho 1u
 rho ho hod 1e15
 vhod hod outn 0
@@ -107,7 +105,7 @@ print gain_10mv gain_100mv gain_diff_pct
 
 * DIFFERENTIAL LOOP
 * T = A b from two runs: A from a drive at the input, b from a current into the outputs.
-foreach hold hsp hsn hx ho hc hc2
+foreach hold hsp hsn ho hc hc2
   alter l$hold = 1e14
   alter r$hold = 1k
 end
@@ -150,15 +148,19 @@ if pm_cm_deg > 180
   let pm_cm_deg = pm_cm_deg-360
 end
 print fcm pm_cm_deg
+let pm_min_deg = ac2.pm_dm_deg
+if pm_cm_deg < ac2.pm_dm_deg
+  let pm_min_deg = pm_cm_deg
+end
+print pm_min_deg
 
 * OPEN-LOOP GAIN AT THE ENDS OF THE SWING
-* The outputs are held 0.4 V apart at DC by the inductor loop, and the stage-1
-* hold is released; a differential current drives the summing nodes and the
-* gain is taken well below the dominant pole.
+* The outputs are held 0.4 V apart at DC by the inductor loop, a differential
+* current drives the summing nodes and the gain is taken well below the
+* dominant pole.
 alter @icms[acmag] = 0
 alter @isp[acmag] = 0.5
 alter @isn[acmag] = -0.5
-alter rhx = 1e15
 alter vhod dc = 0.4
 alter vhcd dc = -0.2
 alter vhcd2 dc = 0.2

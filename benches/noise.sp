@@ -1,5 +1,5 @@
-Julion instrumentation amplifier: input-referred noise from 10 Hz to 10 kHz in the sensor phase
-* The figure is estimated from .noise with the reset open. The sampled kT/C noise of
+Julion instrumentation amplifier: input-referred noise in the sensor phase, 10 Hz to 10 kHz and in one sample
+* Both figures are estimated from .noise with the reset open. The sampled kT/C noise of
 * the reset is left out on purpose: both samples of a chop period are steps from the
 * same reset, so that charge cancels in S_high - S_low.
 .option num_threads=1
@@ -59,7 +59,6 @@ cw9 xia.sn 0 20f
 * at 10 Hz).
 lhsp xia.sp xia.vcmi 1e14
 lhsn xia.sn xia.vcmi 1e14
-lhx xia.x1 xia.x2 1e14
 lho outp outn 1e14
 lhc xia.cms outp 1e14
 
@@ -69,5 +68,22 @@ noise v(outp,outn) vsig dec 20 10 10k
 setplot noise2
 let noise_uvrms = 1e6*inoise_total
 print noise_uvrms
+
+* ONE SAMPLE
+* The host samples the output at an instant, so one sample holds the whole band.
+* Above the closed-loop bandwidth the gain from vsig falls faster than the OTA's
+* output noise, so the output noise is referred to the input by the gain at 100 Hz.
+ac lin 1 100 100
+let gain_100hz = mag(v(outp)-v(outn))
+set gain_100hz = "$&gain_100hz"
+noise v(outp,outn) vsig dec 20 10 10meg
+let total = -1
+let total = onoise_total
+if total <= 0
+  echo "error: no whole-band noise result"
+  quit 1
+end
+let sample_noise_uv = 1e6*total/$gain_100hz
+print sample_noise_uv
 .endc
 .end
