@@ -127,6 +127,9 @@ if pm_dm_deg > 180
   let pm_dm_deg = pm_dm_deg-360
 end
 print fdm pm_dm_deg
+* With one low pole the loop gain crosses over at the closed-loop bandwidth.
+let bandwidth_hz = fdm
+print bandwidth_hz
 
 * COMMON-MODE LOOP
 * T = -s g: s from a common-mode current into the outputs, g from a current into CMS.

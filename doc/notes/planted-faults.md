@@ -4,7 +4,7 @@ Four [[fault]] entries in signoff/julion.toml each apply a patch from tests/faul
 
 | Fault | Patch | Row that catches it | Figure under the fault (CI) |
 |---|---|---|---|
-| Both IA Miller capacitors a digit short (L = 15 um instead of 150 um) | cells/ia.sch | ia_differential_phase_margin | 38.7 deg at ff_1v98_70C, every corner below 55 deg |
+| The four MOS output capacitors of the IA a digit short (W = 64 um instead of 640 um) | cells/ia.sch | ia_bandwidth | 10.1 kHz to 12.0 kHz against at most 2 kHz (signoff sim on a patched copy, not yet in CI) |
 | CM2 of both OFAs tied to the pass device's source instead of its drain | layout/excitation_core.tcl | ofa_pfet_phase_margin | 0 deg (the step response never settles) |
 | The test pair's TST line driven by an inverter instead of a buffer | spice/julion_fe.spice | model_agreement | 64.3 pp at Rx = 10 kohm, 30.6 pp at 100 kohm |
 | The negative side of the IA mux changing pair at cycle 1 instead of 2 | rtl/julion_sequencer.sv | sequencer_bench | 3234 failed checks |
