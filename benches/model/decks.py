@@ -372,14 +372,12 @@ vsig xsrc 0 dc 0 ac 1
     text += static_controls({"p_sns", "n_sns"}, MUX_CONTROLS)
     text += """
 * HELD CHARGE
-* The summing nodes, stage 1 and the outputs keep the charge of the last reset.
+* The summing nodes, the sense node and the outputs keep the charge of the last reset.
 * These branches give them that level at DC only (over 6e9 ohm at 10 Hz).
 lhsp xia.sp hsp 1e14
 rhsp hsp xia.vcmi 1k
 lhsn xia.sn hsn 1e14
 rhsn hsn xia.vcmi 1k
-lhx xia.x1 hx 1e14
-rhx hx xia.x2 1k
 lho outp ho 1e14
 rho ho hod 1k
 vhod hod outn 0
@@ -439,11 +437,10 @@ noise v(outp,outn) vsig dec 20 10 10meg
 let output_noise_uv = 1e6 * onoise_total
 echo "ia_ac output_noise_uv $&output_noise_uv"
 
-* Open-loop gain with the outputs held 0.4 V apart, stage 1 released
+* Open-loop gain with the outputs held 0.4 V apart
 alter @isp[acmag] = 0.5
 alter @isn[acmag] = -0.5
 alter @vsig[acmag] = 0
-alter rhx = 1e15
 alter vhod dc = 0.4
 alter vhcd dc = -0.2
 alter vhcd2 dc = 0.2
