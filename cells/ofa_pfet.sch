@@ -53,22 +53,26 @@ C {devices/lab_pin.sym} 1620 -330 0 1 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 1620 -270 0 1 {name=l18 lab=n2}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l19 lab=FB}
 C {devices/lab_pin.sym} 1620 -300 0 1 {name=l20 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MLD2 L=16 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1:1 mirror load, 16/16: W/L 1 keeps n1 and n2
-near 0.4 V for the pair at VREFL; area for flicker} 1260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MLD2 L=6 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1:1 mirror load, 96/6 in 8 um fingers: W/L 16 puts n1 and n2 at 0.26 V
+at ff_1v98_70C, which leaves the pair 0.19 V at VREFL 0.30 V (16/16 left it
+77 mV). L = 6 keeps the output resistance near that of 16/16 (low-Vt nfets
+had twice the gds), and the area is more than twice the old for offset and flicker} 1260 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l21 lab=n2}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l23 lab=n2}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MLD1 L=16 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MLD1 L=6 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {mirror output, same size as MLD2} 1660 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l25 lab=n1}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l27 lab=n2}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M5 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {second-stage input, W/L a quarter of the load:
-about 6 nA, which keeps the inner loop below the pass pole at 100 nA} 60 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M5 L=6 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second-stage input, 20/6 in 5 um fingers, 0.21 of the load's width
+at its length: about 5 nA and the old gm (0.13 uS), which keeps the inner
+loop below the pass pole at 100 nA. At 6.6 nA the 1 pC step at 1 Mohm
+settled more slowly (1.2% left at 600 us against 0.8%)} 60 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l29 lab=m}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l31 lab=n1}
@@ -85,7 +89,7 @@ C {devices/lab_pin.sym} 820 570 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l38 lab=g}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l39 lab=m}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M8 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M8 L=6 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {sink from the diode side, same size as M5:
 no offset at n1 = n2, and both halves push the gate the same way} 1260 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l41 lab=g}

@@ -150,6 +150,87 @@ proc mos_block {cell model width l nf d g s b {deep ""}} {
     set ::terminals($cell) $terminals
 }
 
+# MATCHED FINGER ARRAYS
+# Several devices as the fingers of one generated device, in one guard ring.
+# Stripes lists the nets of the nf + 1 source and drain stripes from the left, and
+# gates the gate net of each finger. A finger whose gate is a stripe net is a dummy,
+# and its gate is tied to its outer stripe. Every other gate net gets a metal2 bar
+# above the ring, reached by a metal1 stub from each of its fingers.
+proc array_block {cell model w l stripes gates b} {
+    set nf [llength $gates]
+    set base [dict merge [sky130::${model}_defaults] [list w $w l $l nf $nf m 1 topc 1 botc 0 min_allc 0 \
+        guard 1 full_metal 1 set_x_to_guard $::guard_x set_y_to_guard $::guard_y]]
+    lassign [trial $model [dict replace $base guard 0 dev_sub_type ""]] x1 y1 x2 y2
+    lassign [trial $model [dict replace $base guard 0 dev_sub_type "" botc 1]] - sy1 - sy2
+    set half [expr {($sy2 - $sy1) / 2.0}]
+    set yc [grid [expr {$y2 - $half}]]
+    set ypad [grid [expr {$y2 - 0.165}]]
+    set corex [expr {$x2 - $x1}]
+    set pitch [grid [expr {($corex + ($nf - 1) * 0.29) / $nf - 0.29}]]
+    set xr [grid [expr {$corex / 2.0 + $::guard_x}]]
+    set yr [grid [expr {($y2 - $y1) / 2.0 + $::guard_y}]]
+
+    load $cell
+    box values 0 0 0 0
+    sky130::${model}_draw $base
+
+    set edge [expr {$xr + 0.085}]
+    set bottom [expr {$yr + 0.085}]
+    set straps [unique $stripes]
+    set bars {}
+    foreach net $gates { if {$net ni $straps} { lappend bars $net } }
+    set bars [unique $bars]
+    set columns [unique [concat $straps $bars]]
+    foreach net $columns { set column($net) [column_x $edge [lsearch $columns $net]] }
+    foreach net $straps { set strap($net) [expr {-($bottom + 0.45 + 0.6 * [lsearch $straps $net])}] }
+    foreach net $bars { set bar($net) [grid [expr {$yr + 0.6 + 0.6 * [lsearch $bars $net]}]] }
+
+    # SOURCE AND DRAIN STRIPES
+    set low [expr {$yc - $w / 2.0 + 0.05}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set net [lindex $stripes $j]
+        set x [grid [expr {($j - $nf / 2.0) * $pitch}]]
+        set stripe($j) $x
+        rect m1 [expr {$x - 0.115}] [expr {$strap($net) - 0.16}] [expr {$x + 0.115}] $low
+        via1 $x $strap($net)
+        set reach($net) $x
+        if {$net eq $b} { mcon $x -$yr }
+    }
+    foreach net $straps {
+        rect m2 [expr {$column($net) - 0.19}] [expr {$strap($net) - 0.17}] \
+            [expr {$reach($net) + 0.16}] [expr {$strap($net) + 0.17}]
+        lappend terminals [list $net $column($net) $strap($net) m2]
+    }
+
+    # GATES
+    for {set k 0} {$k < $nf} {incr k} {
+        set net [lindex $gates $k]
+        set x [grid [expr {($k + 0.5 - $nf / 2.0) * $pitch}]]
+        if {$net in $bars} {
+            rect m1 [expr {$x - 0.13}] [expr {$ypad - 0.115}] [expr {$x + 0.13}] $bar($net)
+            via1 $x $bar($net)
+            set far($net) $x
+        } else {
+            set outer [expr {$k < $nf / 2 ? $k : $k + 1}]
+            if {[lindex $stripes $outer] ne $net} { error "$cell: dummy finger $k has no outer stripe on $net" }
+            set xs $stripe($outer)
+            rect m1 [expr {$xs - 0.115}] $yc [expr {$xs + 0.115}] [expr {$ypad + 0.115}]
+            rect m1 [expr {min($xs, $x) - 0.115}] [expr {$ypad - 0.115}] [expr {max($xs, $x) + 0.115}] [expr {$ypad + 0.115}]
+        }
+    }
+    foreach net $bars {
+        rect m2 [expr {$column($net) - 0.19}] [expr {$bar($net) - 0.17}] \
+            [expr {$far($net) + 0.16}] [expr {$bar($net) + 0.17}]
+        lappend terminals [list $net $column($net) $bar($net) m2]
+    }
+
+    set top [expr {max($bottom, [lindex [lsort -real [lmap net $bars { set bar($net) }]] end] + 0.17)}]
+    set left [expr {[column_x $edge [expr {[llength $columns] - 1}]] - 0.35}]
+    set floor [expr {-$bottom - 0.45 - 0.6 * ([llength $straps] - 1) - 0.45}]
+    set ::bbox($cell) [list $left $floor [expr {$edge + 0.3}] [expr {$top + 0.3}]]
+    set ::terminals($cell) $terminals
+}
+
 # CAPACITOR ARRAYS
 # Equal cap_mim_m3_1 units in a grid, merged for LVS. The bottom plates share one
 # metal3 sheet with a tab on the right, and the top plates are joined by metal4
@@ -382,15 +463,17 @@ if {[catch {
     # for the common centroid, and each block keeps the schematic's finger width.
     mos_block ota_mib sky130_fd_pr__pfet_01v8 2 20 1 IB IB VDD VDD  ;# MIB0, MIB1
     mos_block ota_tail sky130_fd_pr__pfet_01v8 2 20 1 tail IB VDD VDD  ;# MTAIL
-    mos_block input_vref sky130_fd_pr__pfet_01v8_lvt 20 8 4 n1 VREF tail tail  ;# MIN1 halves
-    mos_block input_fb sky130_fd_pr__pfet_01v8_lvt 20 8 4 n2 FB tail tail  ;# MIN2 halves
-    mos_block input_dummy sky130_fd_pr__pfet_01v8_lvt 5 8 1 tail tail tail tail
+    # MIN1 (A) and MIN2 (B) as dummy A A A A B B B B B B B B A A A A dummy, one finger
+    # each, with the dummies on the array's own stripes
+    array_block input_pair sky130_fd_pr__pfet_01v8_lvt 5 8 \
+        {tail tail n1 tail n1 tail n2 tail n2 tail n2 tail n2 tail n1 tail n1 tail tail} \
+        {tail VREF VREF VREF VREF FB FB FB FB FB FB FB FB VREF VREF VREF VREF tail} tail
     mos_block ota_m6 sky130_fd_pr__pfet_01v8 4 8 1 m m VDD VDD
     mos_block ota_m7 sky130_fd_pr__pfet_01v8 4 8 1 g m VDD VDD
-    mos_block ota_ld2 sky130_fd_pr__nfet_01v8 16 16 4 n2 n2 VSS VSS  ;# MLD2
-    mos_block ota_ld1 sky130_fd_pr__nfet_01v8 16 16 4 n1 n2 VSS VSS  ;# MLD1
-    mos_block ota_m5 sky130_fd_pr__nfet_01v8 2 8 1 m n1 VSS VSS
-    mos_block ota_m8 sky130_fd_pr__nfet_01v8 2 8 1 g n2 VSS VSS
+    mos_block ota_ld2 sky130_fd_pr__nfet_01v8 96 6 12 n2 n2 VSS VSS  ;# MLD2
+    mos_block ota_ld1 sky130_fd_pr__nfet_01v8 96 6 12 n1 n2 VSS VSS  ;# MLD1
+    mos_block ota_m5 sky130_fd_pr__nfet_01v8 20 6 4 m n1 VSS VSS
+    mos_block ota_m8 sky130_fd_pr__nfet_01v8 20 6 4 g n2 VSS VSS
     mos_block pass_p sky130_fd_pr__pfet_01v8 100 0.5 10 D g S S  ;# MPASS of ofa_pfet
     mos_block pass_n sky130_fd_pr__nfet_01v8 6 1 2 D g S S VDD  ;# MPASS of ofa_nfet
     res_block ota_rz 350 10 D z VSS  ;# RZ1 to RZ4
@@ -407,7 +490,7 @@ if {[catch {
     # meet at the axis, and so do their compensation arrays.
     set ofa_p {IB IB_OFAP VREF VREFH FB FBP S BP D R1 tail p.tail n1 p.n1 n2 p.n2 m p.m g p.g z p.z}
     set ofa_n {IB IB_OFAN VREF VREFL FB FBN S N D R2 tail n.tail n1 n.n1 n2 n.n2 m n.m g n.g z n.z}
-    set upper {ota_mib ota_tail ota_mib input_dummy input_vref input_fb input_fb input_vref input_dummy ota_m7 ota_m6}
+    set upper {ota_mib ota_tail ota_mib input_pair ota_m7 ota_m6}
     set lower {ota_ld1 ota_ld2 ota_m5 ota_m8}
     set arrays {ota_cm1 ota_cm2 ota_rz}
     set half 0.8  ;# keeps the n-wells of the two centre blocks 1.27 um apart
