@@ -1,6 +1,6 @@
 # Operational floating amplifiers
 
-Each OFA is a two-stage Miller OTA driving one pass device, whose source S and drain D are the OFA's two outputs. ofa_pfet and ofa_nfet are the same schematic apart from the pass device, so both OTAs have the same gain-bandwidth. The two halves of a chop period still lose different shares of their charge when the sensor current starts, because each is recovered through a different pass device. The imbalance bench (tt_1v80_27C, Rx = Rref = 100 kohm, extracted core, 10 mismatch samples) gave 0.12% to 0.13% for CHOP-high halves and 0.23% to 0.25% for CHOP-low halves with the 16/16 load, and LOSS_NOW without mismatch with the present load. The dead-time charge returns part of that difference with the opposite sign (doc/design_review.rst, finding R), so the charge balance needs the two losses to keep their difference in every sample rather than to be equal.
+Each OFA is a two-stage Miller OTA driving one pass device, whose source S and drain D are the OFA's two outputs. ofa_pfet and ofa_nfet are the same schematic apart from the pass device, so both OTAs have the same gain-bandwidth. The two halves of a chop period still lose different shares of their charge when the sensor current starts, because each is recovered through a different pass device. The imbalance bench (tt_1v80_27C, Rx = Rref = 100 kohm, extracted core, 10 mismatch samples) gave 0.12% to 0.13% for CHOP-high halves and 0.23% to 0.25% for CHOP-low halves with the 16/16 load, and 0.122% and 0.244% without mismatch with the present load (charge_imbalance_pct 0.049%). The dead-time charge returns part of that difference with the opposite sign (doc/design_review.rst, finding R), so the charge balance needs the two losses to keep their difference in every sample rather than to be equal.
 
 - Stage 1 is a pfet_01v8_lvt pair (40/8 in eight fingers, weak inversion) with a 1:1 nfet_01v8 mirror load (96/6 in twelve 8 um fingers). FB drives the diode side, so FB to the stage-1 output n1 is non-inverting. The pair's area sets the offset, and with it the loop current under mismatch.
 - The load's W/L of 16 sets n1 and n2 low enough for the pair in the nfet OFA, whose gates sit at VREFL (0.30 V at ff_1v98_70C). The pair must keep at least 0.15 V from source to drain at every corner (rows pair_headroom_pfet and pair_headroom_nfet).
@@ -38,6 +38,8 @@ Extracted excitation core, bias cell from its schematic, benches named below.
 | ratio_noise_pct (estimate) | 0.051 | 0.047 | 0.058 |
 
 The margins and the common-mode residue are from `signoff sim signoff/julion.toml ofa_loop` (all corners, Rref 10 kohm and 1 Mohm). The headroom figures are from ofa_loop_bias at Rref 10 kohm, 100 kohm and 1 Mohm, and the noise from excitation_noise at each corner, each run alone with `signoff sim`. The pair's source-drain voltage moves by less than 1.1 mV over Rref and is least at 1 Mohm, so rows pair_headroom_pfet and pair_headroom_nfet are judged there.
+
+The imbalance bench at tt_1v80_27C without mismatch (extracted core, the rest from schematics) gives charge_imbalance_pct = 0.049%, with drive losses of 0.122% in CHOP-high and 0.244% in CHOP-low halves and dead-time charges of +0.68 pC and -1.80 pC. Its deck was run once by ngspice itself from the folder that `signoff sim` had written, because on the shared machine it needed 37 minutes (36 CPU minutes) and `signoff sim` stops a run at 30 minutes.
 
 The function bench with Rx = Rref = 100 kohm (extracted core, the rest from schematics) gives:
 
