@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second review of the plan
-added cases K and L. The review of the first whole circuit added cases M to R. Each row gives the failing case, its severity, the fix (or
+added cases K and L. The review of the first whole circuit added cases M to R, the review of the drawn core, the model and the flow cases S to X, and the review of the revised plan cases Y to AC. Each row gives the failing case, its severity, the fix (or
 the reason for none) and the test or run that covers it. Figures are from the
 schematic netlists at tt_1v80_27C unless a corner is named, and each names the
 bench that made it.
@@ -158,6 +158,104 @@ bench that made it.
      - None beyond M, while the imbalance stays well inside its row.
      - imbalance prints each half's drive charge, dead-time charge and
        drive loss against that sample's own loop current
+   * - S
+     - The host samples OUTP - OUTN at an instant, so one sample held the
+       noise of the IA's whole 85 kHz bandwidth: 29.5 uV at its input at
+       tt_1v80_27C against 7.9 uV in the 10 kHz band, about 0.3% rms on one
+       reading's ratio at Rx = 10 kohm.
+     - serious
+     - The IA became a diode-loaded preamplifier and a transconductance stage
+       into about 188 pF of MOS capacitance on each output, so its bandwidth
+       is set by that capacitance (about 1.3 kHz to 1.5 kHz) and the input
+       pair keeps its current (doc/notes/ia.md). The model takes the noise
+       of one sample.
+     - noise prints sample_noise_uv; reading_noise prints
+       reading_scatter_pct (rows reading_scatter_low and
+       reading_scatter_high, in signoff/pending with three records);
+       ia_loop prints bandwidth_hz (row ia_bandwidth)
+   * - T
+     - The nfet OFA's input pair had 77 mV from source to drain at
+       ff_1v98_70C, and its gain fell from 89 dB to 65 dB.
+     - moderate
+     - The mirror load of both OTAs went from 16/16 to 96/6 and the
+       second-stage inputs from 2/8 to 20/6, so n1 and n2 sit 0.12 V lower.
+       VREFL could not rise, because its window leaves 3 mV at each end.
+       The core was redrawn (doc/notes/ofa.md).
+     - ofa_loop_bias prints vsd_pair_pfet_v and vsd_pair_nfet_v (rows
+       pair_headroom_pfet and pair_headroom_nfet, 1 Mohm, every corner);
+       excitation_core.toml
+   * - U
+     - The whole-circuit benches ran at reltol = 1e-3, which left up to
+       0.1% of the ratio error to the simulator.
+     - moderate
+     - function, startup, testmode and the model's copy of the function deck
+       run at reltol = 1e-4, which agreed with reltol = 1e-5 within 0.0012
+       percentage point in the recorded convergence run
+       (doc/notes/simulator-tolerance.md).
+     - make tolerance (outside CI)
+   * - V
+     - The model's OFA parameters were fitted gain-bandwidths of 40 kHz to
+       70 kHz, and its current recovered in 2 us to 4 us where the
+       transistors take about 100 us.
+     - moderate
+     - The model takes the loops' crossover from a loop-gain run, the loss
+       from the start-up bench, and a drop, onset and overshoot decay fitted
+       to the current through Rref (doc/notes/model.md).
+     - model prints start_gap_pp (row model_drive_start, at most 5 pp)
+   * - W
+     - The fault on the test pair's driver changes only the top level, which
+       the model's block benches do not use.
+     - minor
+     - Kept, and a fault in the IA mux (the swapped reference pair wired
+       unswapped) was added. It moves the model's IA_REFX_OFFSET and is
+       caught by function_typical (doc/notes/planted-faults.md).
+     - [[fault]] mux_reference_unswapped
+   * - X
+     - CI ran 43 minutes on the machine where it was written and failed on
+       another, where every imbalance run reached signoff's 30-minute limit.
+     - moderate
+     - The imbalance bench has minutes = 120, and the long benches 60.
+       .ci/run prints each bench's CPU minutes, their sum and the wall time.
+       The imbalance bench keeps the whole front end, because a reduced top
+       level moved its figure by 0.0145 percentage point
+       (doc/notes/imbalance.md).
+     - .ci/run
+   * - Y
+     - Narrowing the IA's bandwidth with a smaller gm keeps the sampled
+       noise and fails the 10 kHz noise row.
+     - serious
+     - As S, with the capacitance on the outputs and the input pair's gm
+       kept.
+     - noise (10 kHz row and sample_noise_uv), every corner
+   * - Z
+     - A tighter tolerance on every transient run would not fit CI.
+     - serious
+     - The tolerance is tightened only where the ratio error needs it (U).
+       The CPU minutes of each bench are printed, and their sum exceeds the
+       200-minute aim (see the closing figures of the last CI run in the
+       README).
+     - .ci/run
+   * - AA
+     - A clamp of K2 and K4 to 0.15 V would take the nfet pass device's
+       headroom and lift BP above VDD.
+     - serious
+     - Withdrawn from the plan. The leakage is held at the switches.
+     - function, row loop_leakage, every corner
+   * - AB
+     - A reading scatter of 0.05% rms and the error budget together exceed
+       the 0.25% row at Rx = 0.1 Rref.
+     - moderate
+     - The scatter is budgeted at 0.045% rms at Rx = 10 kohm. It is not met
+       (0.049% to 0.054%), because the IA's sampled noise is 4.2 uV to
+       4.7 uV against about 3.5 uV; three designs are recorded in
+       doc/notes/reading-noise/.
+     - reading_noise, row reading_scatter_low (in signoff/pending)
+   * - AC
+     - An on-chip ADC cannot average at 32.768 kHz.
+     - moderate
+     - Later work: the converter gets its own oscillator.
+     - none yet; the converter is not built
+
 
 Figures for the serious findings
 --------------------------------
@@ -212,3 +310,15 @@ clean clone, except where a development deck is named.
   cell, Rx = Rref = 100 kohm): 51.1 uVrms at tt_1v80_27C and 47 to 57 uVrms
   over the corners, a ratio scatter of 0.047% to 0.057% per reading, against
   93.7 uVrms in the first circuit. The row is open in signoff/pending.
+
+Minor points of the review of the drawn core
+--------------------------------------------
+
+* The input pairs' dummies sat in guard rings of their own. Each pair is now
+  drawn as one 18-finger device in one guard ring (dummy, four A, eight B,
+  four A, dummy), and the dummies share the end tail stripes
+  (doc/notes/layout.md). DRC and LVS pass in excitation_core.toml.
+* doc/notes/ofa.md said that the two halves' start-up losses are equal. It
+  now gives the imbalance bench's figures, 0.12% (CHOP high) and 0.24%
+  (CHOP low) of a half's charge at Rx = Rref = 100 kohm, and says that the
+  balance needs their difference to hold in every sample.
