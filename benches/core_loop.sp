@@ -22,4 +22,9 @@ ribn ib_ofan vss 100meg
 
 .include $ROOT/benches/ofa_loop_board.spice
 .include $ROOT/benches/ofa_loop_control.spice
+
+* CPU TIME
+.control
+shell sh $ROOT/benches/cpu_time.sh
+.endc
 .end

@@ -39,4 +39,9 @@ let ratio_noise_pct = 100*onoise_total/$vx_value
 echo "excitation_noise_uvrms = $&excitation_noise_uvrms"
 echo "ratio_noise_pct = $&ratio_noise_pct"
 .endc
+
+* CPU TIME
+.control
+shell sh $ROOT/benches/cpu_time.sh
+.endc
 .end

@@ -28,4 +28,9 @@ rsn 0 sensen 10
 
 .include $ROOT/benches/board_values.spice
 .include $ROOT/benches/strobe_samples.spice
+
+* CPU TIME
+.control
+shell sh $ROOT/benches/cpu_time.sh
+.endc
 .end

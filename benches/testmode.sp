@@ -14,4 +14,9 @@ Julion test-mode bench: the on-chip pair read with no board parts but the supply
 .include $ROOT/benches/frontend_board.spice
 
 .include $ROOT/benches/strobe_samples.spice
+
+* CPU TIME
+.control
+shell sh $ROOT/benches/cpu_time.sh
+.endc
 .end
