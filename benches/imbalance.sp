@@ -134,4 +134,9 @@ echo "dead_charge_low_pc = $&dead_low"
 echo "net_charge_pc = $&net_pc"
 echo "charge_imbalance_pct = $&imbalance"
 .endc
+
+* CPU TIME
+.control
+shell sh $ROOT/benches/cpu_time.sh
+.endc
 .end
