@@ -95,6 +95,12 @@ doc/sequencer_layout.png: build/flow/results/sky130hd/julion_sequencer/base/6_fi
 	QT_QPA_PLATFORM=offscreen openroad -no_init -exit flow/plot_layout.tcl > build/flow/plot_layout.log 2>&1
 	$(PYTHON) -c "from PIL import Image; Image.open('$@').convert('RGB').quantize(colors=32).save('$@', optimize=True)"
 
+# SIMULATOR TOLERANCE
+# Kept out of check: the function bench at four tolerances, two runs at a time.
+.PHONY: tolerance
+tolerance: build
+	$(PYTHON) benches/tolerance.py --bench function --corner ss_1v62_0C --at rx=10k -j 2
+
 # DATASHEET PLOTS
 # Outside check: each plot reruns the benches it shows, at the corners that it names.
 .PHONY: plots ratio-plot

@@ -59,7 +59,7 @@ Rows of the project's own, in signoff/julion.toml:
 
 The two noise rows stay in signoff/pending and are printed as unmet. Each names the records of three designs that did not reach the limit (doc/notes/excitation-noise/), as its out_of_reach list in signoff/julion.toml.
 
-A whole `.ci/run` takes about 43 minutes on 8 cores (`make check` 2575 s, of which signoff/julion.toml 2537 s with 232 s for the planted faults, and signoff/excitation_core.toml 34 s), above the 30 minutes that CI aims at. signoff/julion.toml takes most of it, led by the imbalance bench (10 mismatch samples of 82 ms) and the model bench, which runs the function bench again at Rx = 10 and 100 kohm.
+A whole `.ci/run` took about 43 minutes on 8 cores where the project was written (`make check` 2575 s, of which signoff/julion.toml 2537 s with 232 s for the planted faults, and signoff/excitation_core.toml 34 s), at ngspice's default tolerance. `.ci/run` now prints each bench's CPU minutes summed over its runs, each planted fault's rerun on its own line, their sum, the CPU time of every process of `make check` and its wall time, and it fails when a run's CPU time cannot be read. function, startup, testmode and the model bench's transistor run now use reltol = 1e-4 (doc/notes/simulator-tolerance.md), which doubles their time. On a slower machine a function run at ss_1v62_0C takes 19.8 CPU minutes and an imbalance run 34.4, so a CI run is estimated at about 1070 CPU minutes there, far above the 200 that CI aims at (doc/notes/imbalance.md, doc/notes/simulator-tolerance.md).
 
 The excitation core is 565 um by 197 um (111249 um2, excitation_core.area_um2). Its layout is drawn by layout/excitation_core.tcl (doc/notes/layout.md):
 
@@ -84,6 +84,7 @@ make plots         # reruns drive_start and ofa_loop for doc/drive_start.png and
 make ratio-plot    # doc/ratio_error.png from the sweep and the function runs of the last `make signoff`
 make flow-plot     # doc/sequencer_layout.png from the flow's final database
 make crossings     # the crossing corners (doc/crossings.md)
+make tolerance     # the function bench at four tolerances (doc/notes/simulator-tolerance.md)
 ```
 
 The sign-off also runs four planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project: the IA's Miller capacitors a digit short (caught by the IA's phase margin), CM2 on the pass device's source in the core's layout script (the OFA phase margin), the test pair's TST driver inverted in the top level (the model's agreement with the transistors) and the IA mux changing pair a cycle early in the RTL (the sequencer bench). doc/notes/planted-faults.md gives their figures.
