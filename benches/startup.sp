@@ -1,6 +1,8 @@
 Julion start-up bench: the first whole measurement after RST_N is released from discharged capacitors
 
 .option num_threads=1
+* The ratio error needs ten times the default tolerance (doc/notes/simulator-tolerance.md).
+.option reltol=1e-4 vntol=1e-7 abstol=1e-13
 .param rref=100k
 .param trel=60u
 .param tstop=23.25m
@@ -28,4 +30,9 @@ rsn 0 sensen 10
 
 .include $ROOT/benches/board_values.spice
 .include $ROOT/benches/strobe_samples.spice
+
+* CPU TIME
+.control
+shell sh $ROOT/benches/cpu_time.sh
+.endc
 .end
