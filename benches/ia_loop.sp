@@ -179,4 +179,9 @@ let aol_neg = (v(outp)-v(outn))/(v(xia.sp)-v(xia.sn))
 let aol_neg_db = db(aol_neg)
 print aol_neg_db
 .endc
+
+* CPU TIME
+.control
+shell sh $ROOT/benches/cpu_time.sh
+.endc
 .end

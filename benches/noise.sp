@@ -86,4 +86,9 @@ end
 let sample_noise_uv = 1e6*total/$gain_100hz
 print sample_noise_uv
 .endc
+
+* CPU TIME
+.control
+shell sh $ROOT/benches/cpu_time.sh
+.endc
 .end

@@ -19,4 +19,9 @@ xialoadb ib_ia ib_ia vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=4 ad=0.29 as=0.5
 .include $ROOT/benches/ofa_loop_board.spice
 .include $ROOT/benches/ofa_loop_headroom.spice
 .include $ROOT/benches/ofa_loop_control.spice
+
+* CPU TIME
+.control
+shell sh $ROOT/benches/cpu_time.sh
+.endc
 .end

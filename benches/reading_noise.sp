@@ -165,4 +165,9 @@ echo "reference_sample_uv = $&reference_sample_uv"
 echo "sensor_sample_uv = $&sensor_sample_uv"
 echo "reading_scatter_pct = $&reading_scatter_pct"
 .endc
+
+* CPU TIME
+.control
+shell sh $ROOT/benches/cpu_time.sh
+.endc
 .end
