@@ -31,7 +31,7 @@ startup and testmode were not run at several tolerances. They take the function 
 
 At reltol=1e-4 a function run at ss_1v62_0C takes about twice the CPU time of one at the default (19.8 against 10.6 minutes), so function, startup, testmode and model get `minutes = 60` in signoff/julion.toml.
 
-The IA is being redesigned for a closed-loop bandwidth near 1.5 kHz, and the nfet OFA's load mirror is being changed. A slower IA settles its summing nodes differently, so `make tolerance` must be run again on the final circuit before these options are kept.
+The convergence run above was made on the circuit before two later changes: the IA with its output capacitors (bandwidth near 1.4 kHz instead of 85 kHz) and the OTAs' new mirror load. It has not been run again on the present circuit, so the choice of reltol = 1e-4 rests on the earlier circuit. `make tolerance` reruns it.
 
 ## CPU budget
 
