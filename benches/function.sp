@@ -1,8 +1,6 @@
 Julion function bench: one whole measurement from charged capacitors, Rref = 100 kohm
 
 .option num_threads=1
-* The ratio error needs ten times the default tolerance (doc/notes/simulator-tolerance.md).
-.option reltol=1e-4 vntol=1e-7 abstol=1e-13
 .param rref=100k
 .param trel=60u
 .param tstop=23.25m

@@ -1,8 +1,6 @@
 Julion test-mode bench: the on-chip pair read with no board parts but the supply, VEX, IBIAS and the clock
 
 .option num_threads=1
-* The ratio error needs ten times the default tolerance (doc/notes/simulator-tolerance.md).
-.option reltol=1e-4 vntol=1e-7 abstol=1e-13
 .param trel=60u
 .param tstop=27.2m
 * The first chop period runs in normal mode while TEST is synchronised.

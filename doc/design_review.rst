@@ -188,10 +188,11 @@ bench that made it.
      - The whole-circuit benches ran at reltol = 1e-3, which left up to
        0.1% of the ratio error to the simulator.
      - moderate
-     - function, startup, testmode and the model's copy of the function deck
-       run at reltol = 1e-4, which agreed with reltol = 1e-5 within 0.0012
-       percentage point in the recorded convergence run
-       (doc/notes/simulator-tolerance.md).
+     - Not done. The recorded convergence run (function, ss_1v62_0C,
+       Rx = 10 kohm) put reltol = 1e-4 within 0.0012 percentage point of
+       reltol = 1e-5 and the default 0.071 point off, but at 1e-4 the
+       whole-circuit runs of the present circuit do not fit CI's time, so
+       they stay at the default tolerance (doc/notes/simulator-tolerance.md).
      - make tolerance (outside CI)
    * - V
      - The model's OFA parameters were fitted gain-bandwidths of 40 kHz to

@@ -18,20 +18,15 @@ The run at 1e-4 agrees with the run ten times tighter within 0.0012 percentage p
 
 ## Choice per bench
 
+The study points at reltol = 1e-4 for the benches that read a ratio error (function, startup, testmode and the model's copy of the function deck). On the present circuit that tolerance does not fit CI. In a clean-clone CI run with the new IA, each of the eight function runs that started first had used over 20 CPU minutes and was still running when the run was stopped, 21 minutes in, against about 12 minutes for a whole function run at the default tolerance. With ten function runs, three startup runs, twelve testmode runs and two model runs at that cost, CI would exceed its 120 minutes on 8 cores. Every whole-circuit bench therefore runs at ngspice's default tolerance.
+
+This leaves the simulator's error in the ratio errors: at ss_1v62_0C and Rx = 10 kohm the default tolerance read 0.0771% where reltol = 1e-5 read 0.0065% in the study above, so a ratio error at the default tolerance can be about 0.07 percentage point off. The binding row (0.25%) holds with that error added, while the stretch row (0.05%) cannot be judged from these runs. Repair U of the design review is therefore not done; a cheaper whole-circuit run is needed first (for example a shorter transient per phase).
+
 | Bench | Options | Reason |
 |---|---|---|
-| function | reltol=1e-4 vntol=1e-7 abstol=1e-13 | the loosest run within 0.005 point of the tightest, above |
-| startup | as function | the same three-signal reading through the same summing nodes, from discharged capacitors |
-| testmode | as function | the same reading through the same summing nodes, with the test pair in place of Rref and Rx |
-| model | as function | its transistor run is benches/function.sp itself, option line included (benches/model/decks.py copies the deck) |
+| function, startup, testmode, model | default | reltol = 1e-4 does not fit CI's time (above) |
 | imbalance | default | the figure is charge through Rx, integrated from a branch current, with no floating node in its path; not rerun at a tighter tolerance |
-| ofa_loop, ofa_loop_bias, ia_loop, noise, excitation_noise | their own | small-signal and operating-point benches, not transients |
-
-startup and testmode were not run at several tolerances. They take the function bench's options because their error has the same source.
-
-At reltol=1e-4 a function run at ss_1v62_0C takes about twice the CPU time of one at the default (19.8 against 10.6 minutes), so function, startup, testmode and model get `minutes = 60` in signoff/julion.toml.
-
-The convergence run above was made on the circuit before two later changes: the IA with its output capacitors (bandwidth near 1.4 kHz instead of 85 kHz) and the OTAs' new mirror load. It has not been run again on the present circuit, so the choice of reltol = 1e-4 rests on the earlier circuit. `make tolerance` reruns it.
+| ofa_loop, ofa_loop_bias, ia_loop, noise, excitation_noise, reading_noise | their own | small-signal and operating-point benches, not transients |
 
 ## CPU budget
 
