@@ -16,30 +16,31 @@ Julion is a microwatt conductivity front end on SKY130 for a wearable sweat moni
                      VSS --K2-- E1 -- C1 1 uF -- X -- Rx -- G -- C2 1 uF -- E2 --K4-- VSS
 
   excitation_core (drawn): both OFAs with their pass devices, the chopper and K1 to K4
-  ia_mux: SENSEP/SENSEN, RREF1/RREF2 (swapped in CHOP-low halves), test pair --> ia (gain 4) --> OUTP, OUTN
+  ia_mux: SENSEP/SENSEN, RREF1/RREF2 (swapped in CHOP-low halves), test pair --> ia (gain 4, about 1.4 kHz,
+  set by 188 pF of MOS capacitance on each output) --> OUTP, OUTN
   julion_sequencer (RTL) --> sky130_fd_sc_hd buffers --> every switch; STROBE, CHOP, PHASE[1:0] to pins
 ```
 
 ## Results
 
-Every figure comes from `.ci/run` on a clean clone, which runs `signoff run signoff/julion.toml` (the whole front end, kind models) and `signoff run signoff/excitation_core.toml` (the drawn core, kind analog), with the bench and corner named. The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model bench compares the real-number model with the transistors at tt_1v80_27C, and the sequencer bench and the flow run without an analog corner. The datasheet is doc/datasheet.md.
+The whole-circuit figures below come from a `.ci/run` on a clean clone (function and startup), and the others from `signoff sim` of one bench at a time on the same circuit, with the bench and corner named; where a row was not run on the present circuit it says so. The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model bench compares the real-number model with the transistors at tt_1v80_27C, and the sequencer bench and the flow run without an analog corner. The datasheet is doc/datasheet.md. Every whole-circuit bench runs at ngspice's default tolerance, which leaves up to about 0.07 percentage point of simulator error in the ratio errors at ss_1v62_0C (doc/notes/simulator-tolerance.md).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Ratio error, Rx = 50 kohm, typical | at most 0.25% | 0.024% | function, tt_1v80_27C |
-| Ratio error, Rx 10 to 100 kohm, Rref 100 kohm | at most 0.25% (stretch 0.05%) | 0.005% to 0.077% (the stretch goal is missed at ss_1v62_0C, 0.052% to 0.077%, see doc/notes/ia.md on the simulator tolerance) | function, all three corners |
-| Ratio error of the first measurement after reset, discharged capacitors | at most 0.25% | 0.004% to 0.025% | startup, all three corners |
-| Offset before calibration, input-referred | reported | 0.00002 uV (no mismatch) | function, tt_1v80_27C |
-| Supply current, Rref = 100 kohm | at most 18 uA (stretch 10 uA) | 5.81 uA | function, tt_1v80_27C |
-| Charge imbalance, 20 chop periods, mismatch | at most 0.1% | 0.033% to 0.049% over 10 samples | imbalance, tt_1v80_27C |
-| OFA phase margin, pfet pass device | at least 55 deg | 75.2 deg worst | ofa_loop, all corners, Rref 10 kohm and 1 Mohm, both chop states, extracted core |
-| OFA phase margin, nfet pass device | at least 55 deg | 72.2 deg worst | ofa_loop, as above |
-| Lesser OFA margin of the drawn core | at least 55 deg | 72.2 deg | ofa_loop in excitation_core.toml, as above (SIGNOFF PASS with DRC and LVS) |
-| Test-mode ratio, mismatch | 0.4975 to 0.5025 | 0.49924 to 0.50054 | testmode, tt_1v80_27C, 10 samples |
-| Input-referred noise, 10 Hz to 10 kHz | at most 10 uVrms | 7.3 to 8.9 uVrms | noise, all corners (.noise estimate) |
-| IA differential phase margin | at least 55 deg | 88.4 deg worst | ia_loop, all corners |
-| IA common-mode phase margin | at least 55 deg | 65.3 deg worst | ia_loop, all corners |
-| Model's ratio error against the transistors' | at most 0.1 pp | 0.022 pp (Rx 10 kohm), 0.032 pp (Rx 100 kohm) | model, tt_1v80_27C, model against schematic |
+| Ratio error, Rx = 50 kohm, typical | at most 0.25% | 0.024% | function, tt_1v80_27C (CI) |
+| Ratio error, Rx 10 to 100 kohm, Rref 100 kohm | at most 0.25% (stretch 0.05%) | 0.0015% to 0.193% (0.166% to 0.193% at ss_1v62_0C at 10 and 31.6 kohm, so the stretch goal is missed there) | function, all three corners (CI) |
+| Ratio error of the first measurement after reset, discharged capacitors | at most 0.25% | 0.027% at tt_1v80_27C | startup (signoff sim, tt_1v80_27C); other corners in CI |
+| Offset before calibration, input-referred | reported | 0.00002 uV to 0.00019 uV (no mismatch) | function, all corners (CI) |
+| Supply current, Rref = 100 kohm | at most 18 uA (stretch 10 uA) | 5.95 uA | function, tt_1v80_27C (CI) |
+| Charge imbalance, 20 chop periods | at most 0.1% | 0.049% without mismatch (0.033% to 0.049% over 10 samples before the OTA-load and IA changes) | imbalance, tt_1v80_27C, one run without mismatch (ngspice on the signoff deck) |
+| OFA phase margin, pfet pass device | at least 55 deg | 73.5 deg worst | ofa_loop, all corners, Rref 10 kohm and 1 Mohm, both chop states, extracted core (signoff sim) |
+| OFA phase margin, nfet pass device | at least 55 deg | 69.6 deg worst | ofa_loop, as above |
+| Lesser OFA margin of the drawn core | at least 55 deg | 69.6 deg | ofa_loop in excitation_core.toml (CI, SIGNOFF PASS with DRC and LVS) |
+| Test-mode ratio, mismatch | 0.4975 to 0.5025 | 0.49924 to 0.50054 before the IA change; not yet run on the present circuit outside CI | testmode, tt_1v80_27C, 10 samples |
+| Input-referred noise, 10 Hz to 10 kHz | at most 10 uVrms | 7.76 to 9.60 uVrms | noise, all corners (.noise estimate, signoff sim) |
+| IA differential phase margin | at least 55 deg | 89.2 deg worst | ia_loop, all corners (signoff sim) |
+| IA common-mode phase margin | at least 55 deg | 86.7 deg worst | ia_loop, all corners (signoff sim) |
+| Model's ratio error against the transistors' | at most 0.1 pp | 0.050 pp (Rx 10 kohm, present IA, OTA load before its change) | model, tt_1v80_27C, model against schematic (signoff sim) |
 | Failed checks of the sequencer bench | 0 | 0 | sequencer, no corner |
 | Outputs unknown after reset | 0 | 0 | sequencer, no corner |
 | Sequencer setup slack, 5% derate | at least 0 ns | 9.38 ns (ss_100C_1v60), 9.81 ns (ff_n40C_1v95) | flow, routed |
@@ -50,18 +51,25 @@ Rows of the project's own, in signoff/julion.toml:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Loop current against VEX / Rref | -3% to 3% | -0.26% to 0.01% | function, all corners, Rx 10 to 100 kohm |
-| Leakage, worst I(Rref) - I(Rx) | at most 200 pA | 16 pA to 129 pA (129 pA at ff_1v98_70C, Rx 100 kohm) | function, as above |
-| Common-mode step residue, 600 us to 800 us after a 1 pC step | at most 2% of its peak | 0.60% worst | ofa_loop, all corners, both Rref |
-| OTA tail headroom with the real bias cell | at least 0.15 V | 0.47 V (pfet OFA), 0.57 V (nfet OFA) at ss_1v62_0C | ofa_loop_bias, all corners, Rref 10 kohm |
-| Excitation noise at the sensor, Rx = Rref = 100 kohm | at most 30 uVrms | 47 to 57 uVrms, **not met** | excitation_noise, all corners (.noise estimate) |
-| Ratio scatter of one reading from that noise | at most 0.03% | 0.047% to 0.057%, **not met** | excitation_noise, all corners (.noise estimate) |
+| Loop current against VEX / Rref | -3% to 3% | -0.28% to -0.25% | function, all corners, Rx 10 to 100 kohm (CI) |
+| Leakage, worst I(Rref) - I(Rx) | at most 200 pA | 15 pA to 128 pA (128 pA at ff_1v98_70C, Rx 100 kohm, signoff sim) | function, as above |
+| Common-mode step residue, 600 us to 800 us after a 1 pC step | at most 2% of its peak | 0.57% worst | ofa_loop, all corners, both Rref (signoff sim) |
+| OTA tail headroom with the real bias cell | at least 0.15 V | 0.47 V (pfet OFA), 0.57 V (nfet OFA) at ss_1v62_0C | ofa_loop_bias, all corners, Rref 10 kohm (signoff sim) |
+| OTA input-pair headroom with the real bias cell | at least 0.15 V | 0.290 V (pfet OFA), 0.192 V (nfet OFA) at ff_1v98_70C | ofa_loop_bias, all corners, Rref 1 Mohm (signoff sim) |
+| IA closed-loop bandwidth | 1.22 kHz to 2 kHz | 1.27 kHz (ff_1v98_70C) to 1.53 kHz (ss_1v62_0C) | ia_loop, all corners (signoff sim) |
+| Model's loop current after BYP opens against the transistors' | at most 5 pp of VEX / Rref | 1.8 pp (Rx 10 kohm, present IA, OTA load before its change); 2.8 pp (Rx 100 kohm, with the earlier IA and OTA load) | model, tt_1v80_27C (signoff sim) |
+| Excitation noise at the sensor, Rx = Rref = 100 kohm | at most 30 uVrms | 46.6 to 57.9 uVrms, **not met** | excitation_noise, all corners (.noise estimate, signoff sim) |
+| Ratio scatter of one reading from that noise | at most 0.03% | 0.047% to 0.058%, **not met** | excitation_noise, all corners (.noise estimate) |
+| Ratio scatter of one reading, Rx = 10 kohm | at most 0.045% | 0.049% to 0.054%, **not met** | reading_noise, all corners (.noise estimate, signoff sim) |
+| Ratio scatter of one reading, Rx = 100 kohm | at most 0.03% | 0.030% to 0.033%, **not met** at tt and ff | reading_noise, all corners (.noise estimate, signoff sim) |
 
-The two noise rows stay in signoff/pending and are printed as unmet. Each names the records of three designs that did not reach the limit (doc/notes/excitation-noise/), as its out_of_reach list in signoff/julion.toml.
+The noise of one sample, referred to the IA input and taken over the whole band, is 4.2 to 4.7 uV (sample_noise_uv, noise bench, all corners, .noise estimate, signoff sim), against 29.5 uV with the IA before its output capacitors.
+
+The excitation-noise rows and the two reading-scatter rows stay in signoff/pending and are printed as unmet. Each names the records of three designs that did not reach the limit (doc/notes/excitation-noise/ and doc/notes/reading-noise/), as its out_of_reach list in signoff/julion.toml. The host samples OUTP - OUTN at an instant, so the noise of one sample is taken over the IA's whole bandwidth (sample_noise_uv), and the scatter of one reading combines it with the excitation noise that the IA's bandwidth passes (bench reading_noise).
 
 A whole `.ci/run` took about 43 minutes on 8 cores where the project was written (`make check` 2575 s, of which signoff/julion.toml 2537 s with 232 s for the planted faults, and signoff/excitation_core.toml 34 s), at ngspice's default tolerance. `.ci/run` now prints each bench's CPU minutes summed over its runs, each planted fault's rerun on its own line, their sum, the CPU time of every process of `make check` and its wall time, and it fails when a run's CPU time cannot be read. function, startup, testmode and the model bench's transistor run now use reltol = 1e-4 (doc/notes/simulator-tolerance.md), which doubles their time. On a slower machine a function run at ss_1v62_0C takes 19.8 CPU minutes and an imbalance run 34.4, so a CI run is estimated at about 1070 CPU minutes there, far above the 200 that CI aims at (doc/notes/imbalance.md, doc/notes/simulator-tolerance.md).
 
-The excitation core is 565 um by 197 um (111249 um2, excitation_core.area_um2). Its layout is drawn by layout/excitation_core.tcl (doc/notes/layout.md):
+The excitation core is 542 um by 198 um (107166 um2, excitation_core.area_um2, CI run of signoff/excitation_core.toml). Its layout is drawn by layout/excitation_core.tcl (doc/notes/layout.md):
 
 ![Excitation core](doc/excitation_core_layout.png)
 
@@ -87,7 +95,7 @@ make crossings     # the crossing corners (doc/crossings.md)
 make tolerance     # the function bench at four tolerances (doc/notes/simulator-tolerance.md)
 ```
 
-The sign-off also runs four planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project: the IA's Miller capacitors a digit short (caught by the IA's phase margin), CM2 on the pass device's source in the core's layout script (the OFA phase margin), the test pair's TST driver inverted in the top level (the model's agreement with the transistors) and the IA mux changing pair a cycle early in the RTL (the sequencer bench). doc/notes/planted-faults.md gives their figures.
+The sign-off also runs five planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project: the IA's output capacitors a digit short (caught by the IA's bandwidth row), CM2 on the pass device's source in the core's layout script (the OFA phase margin), the test pair's TST driver inverted in the top level (the model's agreement with the transistors), the IA mux's swapped reference pair wired unswapped (the ratio error at the typical corner) and the IA mux changing pair a cycle early in the RTL (the sequencer bench). doc/notes/planted-faults.md gives their figures.
 
 `make run` prints, among others, `rx_measured_ohm` (the host's Rx from the three phases), `ratio_error_pct`, `offset_uv`, `supply_ua`, the loop current at every STROBE (`iloop_na`), its worst error against VEX / Rref with its sign (`iloop_error_pct`), I(Rref) - I(Rx) at every STROBE (`loop_mismatch_pa`) and the largest magnitude of that difference (`loop_leakage_pa`). `.ci/run` checks the tools, installs pytest, calls `make check` and ends with a line of counts.
 

@@ -17,7 +17,8 @@ The circuit follows Q. Jia, X. Li and G. C. M. Meijer, "A Self-Adaptive Front-En
                                   |                              |
                      VSS --K2-- E1 -- C1 1 uF -- X -- Rx -- G -- C2 1 uF -- E2 --K4-- VSS
 
-  IA mux: SENSEP/SENSEN, RREF1/RREF2 (swapped in CHOP-low halves), test pair --> IA (gain 4) --> OUTP, OUTN
+  IA mux: SENSEP/SENSEN, RREF1/RREF2 (swapped in CHOP-low halves), test pair --> IA (gain 4,
+  bandwidth about 1.4 kHz set by 188 pF of MOS capacitance on each output) --> OUTP, OUTN
   sequencer (32.768 kHz) --> every switch; STROBE, CHOP, PHASE[1:0] to pins
 ```
 
@@ -62,29 +63,35 @@ The figures come from `signoff run signoff/julion.toml` in CI at the corners tt_
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run, netlist |
 |---|---|---|---|---|---|---|
-| Ratio error after calibration | Rx = 50 kohm | | 0.024 | | % | function, tt, schematic |
-| Ratio error after calibration | Rx = 10, 31.6 and 100 kohm | 0.005 | 0.023 to 0.025 | 0.077 | % | function, all corners, schematic |
-| Ratio error of the first measurement after reset | discharged C1 to C3, Rx = 50 kohm | 0.004 | 0.025 | 0.025 | % | startup, all corners, schematic |
-| Loop current error against VEX / Rref | at every STROBE, Rx 10 to 100 kohm | -0.26 | -0.25 | 0.01 | % | function, all corners, schematic |
-| I(Rref) - I(Rx) at the STROBEs | Rx 10 to 100 kohm | 16 | 18 to 24 | 129 | pA | function, all corners, schematic |
-| Net charge per chop period | Rx = Rref = 100 kohm, 20 periods, 10 mismatch samples | 0.033 | | 0.049 | % of a half's charge | imbalance, tt, schematic |
-| Supply current | Rx = 50 kohm | | 5.81 | | uA | function, tt, schematic |
-| OFA phase margin, pfet pass device | Rref 10 kohm and 1 Mohm, both chop states | 75.2 | 75.8 to 95.7 | | deg | ofa_loop, all corners, extracted |
-| OFA phase margin, nfet pass device | as above | 72.2 | 73.4 to 95.3 | | deg | ofa_loop, all corners, extracted |
-| Residue of a 1 pC common-mode step, 600 to 800 us after it | Rref 10 kohm and 1 Mohm | | | 0.60 | % of its peak | ofa_loop, all corners, extracted |
-| OTA tail headroom | Rref = 10 kohm, VREFH from the bias cell | 0.47 | 0.92 | | V | ofa_loop_bias, all corners, schematic |
-| IA differential phase margin | | 88.4 | 99.0 | | deg | ia_loop, all corners, schematic |
-| IA common-mode phase margin | | 65.3 | 75.4 | | deg | ia_loop, all corners, schematic |
-| Input-referred noise of the IA | 10 Hz to 10 kHz | 7.3 | 7.9 | 8.9 | uVrms | noise, all corners, schematic (.noise estimate) |
-| Excitation noise at the sensor | Rx = Rref = 100 kohm, 10 Hz to 10 kHz | 46.8 | 51.1 | 56.8 | uVrms | excitation_noise, all corners, schematic (.noise estimate) |
-| Ratio scatter of one reading from that noise | as above | 0.047 | 0.051 | 0.057 | % | excitation_noise, all corners (.noise estimate) |
-| Test-mode ratio | on-chip pair, 10 mismatch samples | 0.49924 | | 0.50054 | | testmode, tt, schematic |
-| Offset before calibration, input-referred | Rx = 50 kohm, no mismatch | | 0.00002 | | uV | function, tt, schematic |
-| Model's ratio error against the transistors' | Rx = 10 and 100 kohm | | 0.022 to 0.032 | | percentage points | model, tt, model against schematic |
+| Ratio error after calibration | Rx = 50 kohm | | 0.024 | | % | function, tt, schematic (CI) |
+| Ratio error after calibration | Rx = 10, 31.6 and 100 kohm | 0.0015 | 0.0015 to 0.050 | 0.193 | % | function, all corners, schematic (CI) |
+| Ratio error of the first measurement after reset | discharged C1 to C3, Rx = 50 kohm | | 0.027 | | % | startup, tt, schematic (signoff sim) |
+| Loop current error against VEX / Rref | at every STROBE, Rx 10 to 100 kohm | -0.28 | -0.25 | -0.25 | % | function, all corners, schematic (CI) |
+| I(Rref) - I(Rx) at the STROBEs | Rx 10 to 100 kohm | 15 | 18 to 24 | 128 | pA | function, all corners, schematic (CI; 128 pA at ff, 100 kohm from signoff sim) |
+| Net charge per chop period | Rx = Rref = 100 kohm, 20 periods, no mismatch | | 0.049 | | % of a half's charge | imbalance, tt, schematic (ngspice on the signoff deck) |
+| Supply current | Rx = 50 kohm | | 5.95 | | uA | function, tt, schematic (CI) |
+| OFA phase margin, pfet pass device | Rref 10 kohm and 1 Mohm, both chop states | 73.5 | | | deg | ofa_loop, all corners, extracted (signoff sim) |
+| OFA phase margin, nfet pass device | as above | 69.6 | | | deg | ofa_loop, all corners, extracted (signoff sim) |
+| Residue of a 1 pC common-mode step, 600 to 800 us after it | Rref 10 kohm and 1 Mohm | | | 0.57 | % of its peak | ofa_loop, all corners, extracted (signoff sim) |
+| OTA tail headroom | VREFH from the bias cell | 0.47 | | | V | ofa_loop_bias, all corners, schematic (signoff sim) |
+| OTA input-pair headroom | VREFL from the bias cell, Rref = 1 Mohm | 0.192 | | | V | ofa_loop_bias, all corners, schematic (signoff sim) |
+| IA differential phase margin | | 89.2 | | | deg | ia_loop, all corners, schematic (signoff sim) |
+| IA common-mode phase margin | | 86.7 | | | deg | ia_loop, all corners, schematic (signoff sim) |
+| IA closed-loop bandwidth | | 1.27 | 1.43 | 1.53 | kHz | ia_loop, all corners, schematic (signoff sim) |
+| IA open-loop gain | +-0.2 V per side | 101.4 | 103.2 | 103.6 | dB | ia_loop, all corners, schematic (signoff sim) |
+| Input-referred noise of the IA | 10 Hz to 10 kHz | 7.76 | 8.45 | 9.60 | uVrms | noise, all corners, schematic (.noise estimate, signoff sim) |
+| Noise of one sample, input-referred | whole band, 10 Hz to 10 MHz | 4.21 | 4.42 | 4.73 | uVrms | noise, all corners, schematic (.noise estimate, signoff sim) |
+| Excitation noise at the sensor | Rx = Rref = 100 kohm, 10 Hz to 10 kHz | 46.6 | 51.3 | 57.9 | uVrms | excitation_noise, all corners, schematic (.noise estimate, signoff sim) |
+| Ratio scatter of one reading | Rx = 10 kohm, IA and excitation noise | 0.049 | 0.051 | 0.054 | % rms | reading_noise, all corners (.noise estimate, signoff sim) |
+| Ratio scatter of one reading | Rx = 100 kohm, IA and excitation noise | 0.030 | 0.031 | 0.033 | % rms | reading_noise, all corners (.noise estimate, signoff sim) |
+| Test-mode ratio | on-chip pair, 10 mismatch samples | 0.49924 | | 0.50054 | | testmode, tt, schematic, before the IA change (not rerun outside CI) |
+| Offset before calibration, input-referred | Rx = 50 kohm, no mismatch | | 0.00005 | | uV | function, tt, schematic (CI) |
+| Model's ratio error against the transistors' | Rx = 10 kohm | | 0.050 | | percentage points | model, tt, model against schematic (signoff sim, OTA load before its change) |
+| Model's loop current after BYP opens against the transistors' | first 400 us of each half, Rx = 10 kohm | | 1.8 | | % of VEX / Rref | model, tt (signoff sim, OTA load before its change) |
 | Sequencer slack, 5% derate | setup, ss_100C_1v60 and ff_n40C_1v95 | 9.38 | | | ns | flow, routed sky130_fd_sc_hd |
 | Sequencer slack, 5% derate | hold, ss_100C_1v60 and ff_n40C_1v95 | 0.159 | | | ns | flow, routed sky130_fd_sc_hd |
 
-The ratio error is largest at ss_1v62_0C. About 0.1% of simulator error from ngspice's relative tolerance remains in the summing nodes of the IA there (doc/notes/ia.md), so these figures are upper bounds rather than the circuit's own error.
+The ratio error is largest at ss_1v62_0C. The whole-circuit benches run at ngspice's default tolerance, and a convergence run of the function bench at ss_1v62_0C (Rx = 10 kohm, before the IA's change) read 0.077% at that tolerance against 0.0065% at reltol = 1e-5 (doc/notes/simulator-tolerance.md), so these figures carry up to about 0.07 percentage point of simulator error.
 
 ## Sequence
 
@@ -137,19 +144,21 @@ where S_high is the sample of the half with CHOP high. The IA is reset once per 
 
 The gain of the IA, VEX and the loop current cancel in the ratio. What remains is the difference between the currents of Rref and Rx (leakage into the loop nodes), the IA's gain change between the signal levels of Vref and Vx, the offset of the swapped reference switches that Voff does not contain, and the settling at STROBE. The first sample after a change of PHASE belongs to the first chop period, which the host discards.
 
-## Excitation noise and ratio scatter
+## Noise of one reading
 
-The excitation noise is the noise of the loop current, seen as a voltage across the sensor. It is 51 uVrms at tt_1v80_27C from 10 Hz to 10 kHz with Rx = Rref = 100 kohm (.noise of the closed loop in one chop state, excitation_noise bench, schematic with the extracted core). Vref and Vx are read 7.8 ms apart, so their noise is uncorrelated, and one reading's ratio scatters by about the noise over Vx, which is 0.051% (0.047% to 0.057% over the corners). The specification's limits of 30 uVrms and 0.03% are not met (see below). Where the noise of successive readings is independent, averaging N readings divides the scatter by the square root of N, and four readings would give 0.028% at the worst corner. This was estimated, not simulated, and the flicker part of the noise is partly correlated between readings 23 ms apart. The IA adds 7.9 uVrms input-referred, or 0.008% of Vx at 100 mV.
+The host samples OUTP - OUTN at an instant, so one sample holds the IA's noise over its whole closed-loop bandwidth, not only the 10 kHz band of the noise row. The IA's bandwidth is set by about 188 pF of MOS capacitance on each output, so the noise of one sample is the kT/(beta C) noise of that capacitance: 4.4 uV referred to the input at tt_1v80_27C (4.2 to 4.7 uV over the corners), where the 10 Hz to 10 kHz figure is 8.45 uV (noise bench, .noise estimates). The IA with a 9 pF Miller capacitor and an 85 kHz bandwidth held 29.5 uV per sample.
+
+The excitation noise is the noise of the loop current, seen as a voltage across the sensor: 51 uVrms at tt_1v80_27C from 10 Hz to 10 kHz with Rx = Rref = 100 kohm (excitation_noise bench, .noise estimate). A sample sees it through the IA's bandwidth, about 31 uV in the reference and sensor phases. Each of Vx - Voff and Vref - Voff holds two samples of each of two halves, read 7.8 ms apart, so their noise is taken as uncorrelated. One reading's ratio then scatters by 0.051% rms at Rx = 10 kohm and 0.031% rms at Rx = 100 kohm at tt_1v80_27C (reading_noise bench, .noise estimates), against the 0.045% and 0.03% of the plan. Where the noise of successive readings is independent, averaging N readings divides the scatter by the square root of N. This was estimated, not simulated.
 
 ## Real-number model
 
-model/julion_fe_model.sv is a real-number SystemVerilog model of the front end for the chip's simulations. It instantiates the sequencer's RTL, so STROBE, CHOP and PHASE are the same as on silicon, and computes OUTP and OUTN from the loop current, the leakage difference, the IA's gain, offsets and settling, with optional seeded noise. Its parameters come from block benches at the same corner (doc/notes/model.md). At tt_1v80_27C its ratio error differs from the transistors' by 0.022 percentage points at Rx = 10 kohm and by 0.032 at 100 kohm (model bench). Most of that difference lies in the transistor runs, whose CHOP-high half of the reference phase reads about 130 uV higher at the IA output than its CHOP-low half. The IA's block bench does not show this, and doc/notes/ia.md puts it down to the simulator's tolerance on the IA's floating summing nodes. Over Rx from 0.1 to 1 Rref at Rref = 10 kohm, 100 kohm and 1 Mohm the model reads -0.0001% to +0.008% without noise, and one reading scatters by 0.04% to 0.09% with the excitation and IA noise (doc/model_sweep.md, 20 seeds a point, parameters from the model bench at tt_1v80_27C, Rx = 100 kohm). The plot below shows the sweep with the transistor points of the function bench at every corner.
+model/julion_fe_model.sv is a real-number SystemVerilog model of the front end for the chip's simulations. It instantiates the sequencer's RTL, so STROBE, CHOP and PHASE are the same as on silicon, and computes OUTP and OUTN from the loop current, the leakage difference, the IA's gain, offsets and settling, with optional seeded noise of one sample. Its parameters come from block benches at the same corner (doc/notes/model.md). The OFAs are described by the crossover of their loops, the charge that each half loses when the sensor current starts, and the drop, onset and overshoot decay of the current through Rref, so the model's current over the first 400 us of a half follows the transistors' within 1.8% of VEX / Rref at Rx = 10 kohm (model bench, tt_1v80_27C, with the OTA load before its change). At tt_1v80_27C its ratio error differs from the transistors' by 0.050 percentage point at Rx = 10 kohm (same run). doc/model_sweep.md and the plot below were made with the model parameters of the IA before its output capacitors, and have not been regenerated.
 
 ![Ratio error against Rx](ratio_error.png)
 
 ## Layout
 
-The excitation core (both OFAs with their pass devices, the chopper and K1 to K4) is drawn and passes DRC and LVS. It measures 565.4 um by 196.8 um (111249 um2). The bias cell, the IA, its mux and the test pair are not drawn yet. The sequencer is placed and routed on sky130_fd_sc_hd (doc/notes/flow.md). It takes 236 cells (2525 um2, 45 registers) on a 73.7 um square die and is routed with no violation. With a 5% derate the worst setup slack is 9.38 ns at ss_100C_1v60 and 9.81 ns at ff_n40C_1v95, set by the 10 ns bound on the TEST input, and the worst hold slack is 0.631 ns and 0.159 ns (flow bench).
+The excitation core (both OFAs with their pass devices, the chopper and K1 to K4) is drawn and passes DRC and LVS. It measures 541.9 um by 197.8 um (107166 um2, excitation_core.area_um2). Each OTA input pair is one 18-finger device with its dummies at its ends inside one guard ring. The bias cell, the IA, its mux and the test pair are not drawn yet. The sequencer is placed and routed on sky130_fd_sc_hd (doc/notes/flow.md). It takes 236 cells (2525 um2, 45 registers) on a 73.7 um square die and is routed with no violation. With a 5% derate the worst setup slack is 9.38 ns at ss_100C_1v60 and 9.81 ns at ff_n40C_1v95, set by the 10 ns bound on the TEST input, and the worst hold slack is 0.631 ns and 0.159 ns (flow bench).
 
 ![Excitation core](excitation_core_layout.png)
 
@@ -159,7 +168,7 @@ The loop current around the start of a drive half shows the step of the floating
 
 ![Loop current at the start of a drive half](drive_start.png)
 
-The OFA margins change little with Rref up to 316 kohm and fall to 72 deg at 1 Mohm, where the pass devices' transconductance is lowest (ofa_loop bench, every corner, Rref from 10 kohm to 1 Mohm, extracted core).
+The OFA margins change little with Rref up to 316 kohm and fall at 1 Mohm, where the pass devices' transconductance is lowest (ofa_loop bench, every corner, Rref from 10 kohm to 1 Mohm, extracted core). The plot was made before the OTAs' mirror load changed; the present core gives 69.6 deg worst at 1 Mohm (ofa_loop, signoff sim).
 
 ![OFA phase margin against Rref](ofa_margins.png)
 
@@ -179,6 +188,8 @@ Test mode does not exercise the pfet OFA's step at the start of a CHOP-low half 
 
 | Row | Limit | Figure | Reason |
 |---|---|---|---|
-| Excitation noise at the sensor | at most 30 uVrms | 46.8 to 56.8 uVrms | The OTAs' second stages dominate, and their current is held at about 6 nA by the inner loop's stability at Rref = 1 Mohm. Three designs are recorded in doc/notes/ofa.md. |
-| Ratio scatter of one reading | at most 0.03% | 0.047% to 0.057% | It follows from the excitation noise. |
-| Ratio error, stretch goal | at most 0.05% | up to 0.077% at ss_1v62_0C | About 0.1% of simulator error in the IA's summing nodes at the default tolerance. A stretch goal gates nothing. |
+| Excitation noise at the sensor | at most 30 uVrms | 46.6 to 57.9 uVrms | The OTAs' second stages dominate, and their current is held at about 6 nA by the inner loop's stability at Rref = 1 Mohm. Three designs are recorded in doc/notes/excitation-noise/. |
+| Ratio scatter of one reading from that noise | at most 0.03% | 0.047% to 0.058% | It follows from the excitation noise. |
+| Ratio scatter of one reading, Rx = 10 kohm | at most 0.045% | 0.049% to 0.054% | The IA's noise of one sample is 4.2 to 4.7 uV against about 3.5 uV. Three designs are recorded in doc/notes/reading-noise/. |
+| Ratio scatter of one reading, Rx = 100 kohm | at most 0.03% | 0.030% to 0.033% | Set by the excitation noise. |
+| Ratio error, stretch goal | at most 0.05% | up to 0.193% at ss_1v62_0C | Includes up to about 0.07 percentage point of simulator error at the default tolerance. A stretch goal gates nothing. |
