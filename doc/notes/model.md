@@ -57,30 +57,25 @@ The command writes model_params.txt into the run folder, runs the model's testbe
 
 ## Results
 
-`signoff sim signoff/julion.toml model --corner tt_1v80_27C --at rx=...`, extracted excitation core and schematics of the other cells, three ngspice jobs at once:
+`signoff sim signoff/julion.toml model --corner tt_1v80_27C --at rx=...`, extracted excitation core and schematics of the other cells, three ngspice jobs at once. The run at Rx = 10 kohm has the present IA and the OTAs' mirror load before its change (96/6); the run at Rx = 100 kohm has the IA before its output capacitors as well. Neither has been repeated on the present circuit outside CI.
 
-| Rx | Model ratio error | Transistor ratio error | gap_pp | Run time |
-|---|---|---|---|---|
-| 10 kohm | -0.0012% | -0.0232% | 0.022 | 208 s |
-| 100 kohm | +0.0076% | -0.0249% | 0.032 | 216 s |
-
-The function bench is the longest job (204 s and 211 s). The block benches took 3 s to 4 s (loop), 58 s (startup), 60 s to 65 s (ia_tran) and 1 s (ia_ac).
-
-| Parameter | Rx = 10 kohm | Rx = 100 kohm |
+| Figure | Rx = 10 kohm | Rx = 100 kohm (earlier IA) |
 |---|---|---|
-| VREF_ERROR, OFAP_OFFSET, OFAN_OFFSET | -261.6 uV, 3.3 uV, -11.9 uV | same |
-| OFAN_GAIN, OFAP_GAIN | 88.7 dB, 89.5 dB | same |
-| OFAN_WG, OFAP_WG (as gain-bandwidth) | 33.3 kHz, 27.1 kHz | 69.9 kHz, 39.5 kHz |
-| LEAK + LEAK_SLOPE Vx, CHOP high and low | 1.7 pA, -1.6 pA | 3.1 pA, 4.6 pA |
-| LOOP_CAP, CHOP high and low | 2.0 pF, 19.5 pF | 1.9 pF, 19.7 pF |
-| IA gain (Cin 4.000 pF, Cfb 1.000 pF, Cpar 2.36 pF, IA_AOL 95.4 dB) | 3.99950 | same |
-| IA_TAU | 1.87 us | same |
-| (IA_REF_OFFSET - IA_REFX_OFFSET) / 2 | 0.47 uV | 0.21 uV |
-| Sensor pair's offset on Vx | -0.002 uV | 9.2 uV |
-| EXC_NOISE_RMS, IA_NOISE_RMS | 50.6 uV, 7.8 uV | same |
+| Model ratio error | -0.0018% | +0.0076% |
+| Transistor ratio error | -0.0522% | -0.0249% |
+| gap_pp | 0.050 | 0.032 |
+| start_gap_high_pp, start_gap_low_pp | 1.82, 0.44 | 2.77, 2.50 |
+| OFAN_CROSSOVER, OFAP_CROSSOVER | 2.05 kHz, 2.04 kHz | 1.80 kHz, 1.79 kHz |
+| OFAN_DROP, OFAP_DROP (per volt of Vx) | 7.6, 5.1 | 3.3, 4.3 |
+| OFAN_ONSET, OFAP_ONSET | 1.0 us, 0.6 us | 1.2 us, 3.1 us |
+| OFAN_LOSS, OFAP_LOSS (per volt of Vx) | 47.9 us, 59.0 us | 22.8 us, 40.4 us |
+| OFAN_TAIL, OFAP_TAIL | 51.9 us, 66.7 us | 41.9 us, 80.9 us |
+| IA_TAU, IA_AOL | 106 us, 105.0 dB | 1.87 us, 95.4 dB |
+| IA_NOISE_RMS (one sample), EXC_NOISE_RMS (through the IA) | 4.42 uV, 30.3 uV | 30.0 uV, 55.9 uV |
+| Run times: function, startup, ia_tran | 550 s, 156 s, 192 s | 760 s, 242 s, 226 s |
 
-The gain-bandwidths that the start-up loss gives differ between the two Rx, because at 100 kohm the first drop of the pass device's current is no longer small and the loop leaves its linear range. The loss does not reach the reading, which is taken 49 cycles later.
+At Rx = 10 kohm the drop is only a few percent of the current, so the drop, onset and loss per volt are less certain there than at 100 kohm, and the largest difference from the transistors is set by the first microseconds after BYP opens, where the transistors' current falls through the switch's edge.
 
-The model's error is the leakage (-0.001% to -0.0015%), the reference swap's offset (-0.0002% to -0.0005%), the IA's gain between 40 mV and 400 mV at its output (+0.0004% at 10 kohm) and, at 100 kohm, the sensor pair's offset in CHOP-low halves, where SENSEP sits at -0.1 V (+0.009%). The transistors read about 0.02% more negative at both Rx, and almost all of it sits in the reference phase's CHOP-high half, which reads about 130 uV higher at the output than its CHOP-low half. The IA bench does not show that asymmetry. We take it for the simulator's error on the charge of the IA's floating summing nodes, which doc/notes/ia.md finds in the same half and puts at up to 0.1% with the default tolerance. The IA bench shows that error as well, since its two chop periods of the reference phase differ by 2.5 uV to 3.3 uV at the IA input (0.003% of Vref) although the circuit repeats exactly. The model does not carry it, so the gap is mostly this error.
+The transistors read about 0.05% more negative than the model at Rx = 10 kohm with the present IA, and most of it sits in the reference phase. We take it for the simulator's error on the charge of the IA's floating summing nodes at the default tolerance (doc/notes/simulator-tolerance.md), which the model does not carry.
 
-The sweep of doc/model_sweep.md (model/sweep.py, outside CI) takes the parameter file of the run at Rx = 100 kohm. The OFA gains and gain-bandwidths and the sensor pair's coefficients come from that Rx only and are used at every other Rx and Rref. The sensor pair's offset was measured at two points only (10 mV and 100 mV), and its square law is an assumption that matches both within 0.1 uV. Without noise the model reads -0.0001% to +0.008% over the sweep. With noise one reading scatters by 0.04% to 0.09%, the larger values at Rx = 0.1 Rref, where the IA's 7.8 uV is 0.08% of Vx.
+The sweep of doc/model_sweep.md (model/sweep.py, outside CI) takes the parameter file of the run at Rx = 100 kohm. The OFA gains and gain-bandwidths and the sensor pair's coefficients come from that Rx only and are used at every other Rx and Rref. The sensor pair's offset was measured at two points only (10 mV and 100 mV), and its square law is an assumption that matches both within 0.1 uV. Without noise the model reads -0.0001% to +0.008% over the sweep. With noise one reading scatters by 0.04% to 0.09%, the larger values at Rx = 0.1 Rref, where the IA's 7.8 uV is 0.08% of Vx. That sweep used the parameters of the IA before its output capacitors, with the noise of the 10 kHz band, and has not been regenerated.
