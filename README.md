@@ -67,7 +67,7 @@ The noise of one sample, referred to the IA input and taken over the whole band,
 
 The excitation-noise rows and the two reading-scatter rows stay in signoff/pending and are printed as unmet. Each names the records of three designs that did not reach the limit (doc/notes/excitation-noise/ and doc/notes/reading-noise/), as its out_of_reach list in signoff/julion.toml. The host samples OUTP - OUTN at an instant, so the noise of one sample is taken over the IA's whole bandwidth (sample_noise_uv), and the scatter of one reading combines it with the excitation noise that the IA's bandwidth passes (bench reading_noise).
 
-`.ci/run` prints each bench's CPU minutes summed over its runs, each planted fault's rerun on its own line, their sum, the CPU time of every process of `make check` and its wall time, and it fails when a run's CPU time cannot be read. The CI time is not within its aim. With the IA's output capacitors a whole-circuit run costs more than before: in a clean-clone CI run on 8 cores each function run took 12.6 to 14.2 CPU minutes, against about 4 minutes with the earlier IA. Ten function runs, three startup runs, thirteen testmode runs, ten imbalance runs (about 30 CPU minutes each, doc/notes/imbalance.md), the model bench and the planted faults add up to an estimated 800 CPU minutes, so a CI run takes well over an hour on 8 cores, against the 45 minutes and 200 CPU minutes that it aims at. The imbalance and testmode benches take most of it.
+`.ci/run` prints each bench's CPU minutes summed over its runs, each planted fault's rerun on its own line, their sum, the CPU time of every process of `make check` and its wall time, and it fails when a run's CPU time cannot be read. The CI time is not within its aim. In a clean-clone CI run on 8 cores, with eight runs at once, each function run took 12.6 to 14.2 CPU minutes; a development run on one core took about 17% longer with the present IA than with the earlier one (doc/notes/ia.md). Ten function runs, three startup runs, thirteen testmode runs, ten imbalance runs (about 30 CPU minutes each, doc/notes/imbalance.md), the model bench and the planted faults add up to an estimated 800 CPU minutes, so a CI run takes well over an hour on 8 cores, against the 45 minutes and 200 CPU minutes that it aims at. The imbalance and testmode benches take most of it.
 
 The excitation core is 542 um by 198 um (107166 um2, excitation_core.area_um2, CI run of signoff/excitation_core.toml). Its layout is drawn by layout/excitation_core.tcl (doc/notes/layout.md):
 
