@@ -1,6 +1,6 @@
 Julion loop current at the start of each drive half, Rx = Rref = 100 kohm, for the datasheet
 
-.option num_threads=1
+.option num_threads=1 klu
 .param rref=100k
 .param rx=100k
 .param trel=60u

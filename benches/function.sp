@@ -1,6 +1,6 @@
 Julion function bench: one whole measurement from charged capacitors, Rref = 100 kohm
 
-.option num_threads=1
+.option num_threads=1 klu
 .param rref=100k
 .param trel=60u
 .param tstop=23.25m

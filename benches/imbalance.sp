@@ -1,6 +1,6 @@
 Julion charge-balance bench: Rx = Rref = 100 kohm, C1 and C2 shorted, 20 chop periods
 
-.option num_threads=1
+.option num_threads=1 klu
 .param rref=100k
 .param trel=60u
 .param tstop=82.4m

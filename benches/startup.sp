@@ -1,6 +1,6 @@
 Julion start-up bench: the first whole measurement after RST_N is released from discharged capacitors
 
-.option num_threads=1
+.option num_threads=1 klu
 .param rref=100k
 .param trel=60u
 .param tstop=23.25m

@@ -1,6 +1,6 @@
 Julion test-mode bench: the on-chip pair read with no board parts but the supply, VEX, IBIAS and the clock
 
-.option num_threads=1
+.option num_threads=1 klu
 .param trel=60u
 .param tstop=27.2m
 * The first chop period runs in normal mode while TEST is synchronised.
