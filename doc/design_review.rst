@@ -188,11 +188,16 @@ bench that made it.
      - The whole-circuit benches ran at reltol = 1e-3, which left up to
        0.1% of the ratio error to the simulator.
      - moderate
-     - Not done. The recorded convergence run (function, ss_1v62_0C,
-       Rx = 10 kohm) put reltol = 1e-4 within 0.0012 percentage point of
-       reltol = 1e-5 and the default 0.071 point off, but at 1e-4 the
-       whole-circuit runs of the present circuit do not fit CI's time, so
-       they stay at the default tolerance (doc/notes/simulator-tolerance.md).
+     - Not done. A convergence run of function at ss_1v62_0C, Rx = 10
+       kohm, on the present circuit read 0.166% at the default tolerance,
+       0.150% at reltol = 1e-4 and 0.0018% to 0.0066% at 1e-5: the charge
+       that the voltage test lets through on the summing nodes during the
+       reference phase's 0.4 V output step. A run at 1e-5 costs about four
+       times the default, which CI cannot carry, so every whole-circuit
+       bench stays at the default and the ratio errors carry up to about
+       0.16 percentage point of simulator error at ss_1v62_0C. testmode's
+       default agrees with 1e-4 within 0.0011 point
+       (doc/notes/simulator-tolerance.md).
      - make tolerance (outside CI)
    * - V
      - The model's OFA parameters were fitted gain-bandwidths of 40 kHz to
@@ -215,11 +220,14 @@ bench that made it.
      - CI ran 43 minutes on the machine where it was written and failed on
        another, where every imbalance run reached signoff's 30-minute limit.
      - moderate
-     - The imbalance bench has minutes = 120, and the long benches 60.
-       .ci/run prints each bench's CPU minutes, their sum and the wall time.
-       The imbalance bench keeps the whole front end, because a reduced top
-       level moved its figure by 0.0145 percentage point
-       (doc/notes/imbalance.md).
+     - The whole-circuit benches simulate the extracted core with its
+       parallel fingers merged (133 transistors in 31 instances, 31% less
+       CPU time a run) and solve with KLU (11% less)
+       (doc/notes/simulation-cost.md). The imbalance bench has minutes =
+       120, and the long benches 60. .ci/run prints each bench's CPU
+       minutes, their sum and the wall time. The imbalance bench keeps the
+       whole front end, because a reduced top level moved its figure by
+       0.0145 percentage point (doc/notes/imbalance.md).
      - .ci/run
    * - Y
      - Narrowing the IA's bandwidth with a smaller gm keeps the sampled

@@ -23,7 +23,7 @@ Julion is a microwatt conductivity front end on SKY130 for a wearable sweat moni
 
 ## Results
 
-The whole-circuit figures below come from a `.ci/run` on a clean clone (function and startup), and the others from `signoff sim` of one bench at a time on the same circuit, with the bench and corner named; where a row was not run on the present circuit it says so. The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model bench compares the real-number model with the transistors at tt_1v80_27C, and the sequencer bench and the flow run without an analog corner. The datasheet is doc/datasheet.md. Every whole-circuit bench runs at ngspice's default tolerance, which leaves up to about 0.07 percentage point of simulator error in the ratio errors at ss_1v62_0C (doc/notes/simulator-tolerance.md).
+The whole-circuit figures below come from a `.ci/run` on a clean clone (function and startup), and the others from `signoff sim` of one bench at a time on the same circuit, with the bench and corner named; where a row was not run on the present circuit it says so. The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model bench compares the real-number model with the transistors at tt_1v80_27C, and the sequencer bench and the flow run without an analog corner. The datasheet is doc/datasheet.md. Every whole-circuit bench runs at ngspice's default tolerance, which leaves up to about 0.16 percentage point of simulator error in the ratio errors at ss_1v62_0C: the function bench there reads 0.166% at Rx = 10 kohm, against 0.0018% to 0.0066% at reltol = 1e-5, which CI cannot afford (doc/notes/simulator-tolerance.md). The whole-circuit benches simulate the extracted core with its parallel fingers merged (doc/notes/simulation-cost.md).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -95,7 +95,7 @@ make crossings     # the crossing corners (doc/crossings.md)
 make tolerance     # the function bench at four tolerances (doc/notes/simulator-tolerance.md)
 ```
 
-The sign-off also runs five planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project: the IA's output capacitors a digit short (caught by the IA's bandwidth row), CM2 on the pass device's source in the core's layout script (the OFA phase margin), the test pair's TST driver inverted in the top level (the model's agreement with the transistors), the IA mux's swapped reference pair wired unswapped (the ratio error at the typical corner) and the IA mux changing pair a cycle early in the RTL (the sequencer bench). doc/notes/planted-faults.md gives their figures.
+The sign-off also runs five planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project: the IA's output capacitors a digit short (caught by the IA's bandwidth row), CM2 on the pass device's source in the core's layout script (the core's phase margin, in signoff/excitation_core.toml), the test pair's TST driver inverted in the top level (the model's agreement with the transistors), the IA mux's swapped reference pair wired unswapped (the ratio error at the typical corner) and the IA mux changing pair a cycle early in the RTL (the sequencer bench). doc/notes/planted-faults.md gives their figures.
 
 `make run` prints, among others, `rx_measured_ohm` (the host's Rx from the three phases), `ratio_error_pct`, `offset_uv`, `supply_ua`, the loop current at every STROBE (`iloop_na`), its worst error against VEX / Rref with its sign (`iloop_error_pct`), I(Rref) - I(Rx) at every STROBE (`loop_mismatch_pa`) and the largest magnitude of that difference (`loop_leakage_pa`). `.ci/run` checks the tools, installs pytest, calls `make check` and ends with a line of counts.
 

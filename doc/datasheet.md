@@ -91,7 +91,7 @@ The figures come from `signoff run signoff/julion.toml` in CI at the corners tt_
 | Sequencer slack, 5% derate | setup, ss_100C_1v60 and ff_n40C_1v95 | 9.38 | | | ns | flow, routed sky130_fd_sc_hd |
 | Sequencer slack, 5% derate | hold, ss_100C_1v60 and ff_n40C_1v95 | 0.159 | | | ns | flow, routed sky130_fd_sc_hd |
 
-The ratio error is largest at ss_1v62_0C. The whole-circuit benches run at ngspice's default tolerance, and a convergence run of the function bench at ss_1v62_0C (Rx = 10 kohm, before the IA's change) read 0.077% at that tolerance against 0.0065% at reltol = 1e-5 (doc/notes/simulator-tolerance.md), so these figures carry up to about 0.07 percentage point of simulator error.
+The ratio error is largest at ss_1v62_0C. The whole-circuit benches run at ngspice's default tolerance, and a convergence run of the function bench at ss_1v62_0C (Rx = 10 kohm, present circuit) read 0.166% at that tolerance, 0.150% at reltol = 1e-4 and 0.0018% to 0.0066% at reltol = 1e-5 (doc/notes/simulator-tolerance.md), so these figures carry up to about 0.16 percentage point of simulator error, which reads as error of the front end. The converged ratio error at that corner is under 0.01%.
 
 ## Sequence
 
@@ -192,4 +192,4 @@ Test mode does not exercise the pfet OFA's step at the start of a CHOP-low half 
 | Ratio scatter of one reading from that noise | at most 0.03% | 0.047% to 0.058% | It follows from the excitation noise. |
 | Ratio scatter of one reading, Rx = 10 kohm | at most 0.045% | 0.049% to 0.054% | The IA's noise of one sample is 4.2 to 4.7 uV against about 3.5 uV. Three designs are recorded in doc/notes/reading-noise/. |
 | Ratio scatter of one reading, Rx = 100 kohm | at most 0.03% | 0.030% to 0.033% | Set by the excitation noise. |
-| Ratio error, stretch goal | at most 0.05% | up to 0.193% at ss_1v62_0C | Includes up to about 0.07 percentage point of simulator error at the default tolerance. A stretch goal gates nothing. |
+| Ratio error, stretch goal | at most 0.05% | up to 0.193% at ss_1v62_0C | Includes up to about 0.16 percentage point of simulator error at the default tolerance (0.0018% to 0.0066% at reltol = 1e-5, ss_1v62_0C, Rx = 10 kohm). A stretch goal gates nothing. |

@@ -68,7 +68,7 @@ Supply current of the cell from VDD, including the 250 nA reference diode, is 3.
 
 Area added by the output capacitors is four MOS gates of 640 um by 20 um, 0.051 mm2 before any overhead for contacts and guard rings, against the 0.009 mm2 of the two 9 pF Miller MIM capacitors that it replaces. The stacked output devices add 24 PB and NB units (about 0.001 mm2).
 
-The function bench (`--at rx=10k`, schematic IA) gives a ratio error of 0.052% at tt_1v80_27C and 0.167% at ss_1v62_0C. Each run took 11.5 and 12.4 minutes of wall time on one core (the run log prints no CPU time). The same bench with the two-stage Miller OTA (commit edc0749, tt_1v80_27C, Rx = 10 kohm, on the same machine) read 0.023% and took 577 s of CPU time in 9.8 minutes, with a supply current of 5.81 uA against 5.95 uA now. The larger error at tt was not traced to the amplifier or to the simulator's tolerance. In both runs summing_droop_cm_uv reads about 0.1 V: the summing nodes rise together by 98.6 mV (tt) and 122 mV (ss) over the first chop period after start-up, against 47 uV with the two-stage Miller OTA. The likely cause is that the outputs start from VSS and their common mode rises at a fraction of a microampere into 190 pF, so it is still rising when the first reset opens and Cfb carries the rise to the summing nodes. This was not checked by a run, and neither was the startup bench with this amplifier.
+The function bench (`--at rx=10k`, schematic IA) gives a ratio error of 0.052% at tt_1v80_27C and 0.167% at ss_1v62_0C. Each run took 11.5 and 12.4 minutes of wall time on one core (the run log prints no CPU time). The same bench with the two-stage Miller OTA (commit edc0749, tt_1v80_27C, Rx = 10 kohm, on the same machine) read 0.023% and took 577 s of CPU time in 9.8 minutes, with a supply current of 5.81 uA against 5.95 uA now. The larger error at tt was not traced to the amplifier or to the simulator's tolerance. (A later convergence run at ss_1v62_0C, Rx = 10 kohm, put the 0.166% of the default tolerance down to 0.0018% to 0.0066% at reltol = 1e-5: the summing nodes lose charge in the reference phase's output step, doc/notes/simulator-tolerance.md.) In both runs summing_droop_cm_uv reads about 0.1 V: the summing nodes rise together by 98.6 mV (tt) and 122 mV (ss) over the first chop period after start-up, against 47 uV with the two-stage Miller OTA. The likely cause is that the outputs start from VSS and their common mode rises at a fraction of a microampere into 190 pF, so it is still rising when the first reset opens and Cfb carries the rise to the summing nodes. This was not checked by a run, and neither was the startup bench with this amplifier.
 
 The function bench prints the worst |I(Rref) - I(Rx)| over its twelve STROBEs as loop_leakage_pa, with Rref = 100 kohm. The table below was measured with the two-stage Miller OTA. The new amplifier gave 18 pA at tt_1v80_27C and 16 pA at ss_1v62_0C with Rx = 10 kohm. The budget for every leak into SENSEP and the loop nodes together is 200 pA at ff_1v98_70C.
 

@@ -53,7 +53,7 @@ From `signoff run signoff/excitation_core.toml` on the extracted core (parasitic
 | core_phase_margin, Rref 10 kohm and 1 Mohm, three corners | 69.6 deg to 80.5 deg (worst at ff_1v98_70C, 1 Mohm) |
 | Devices and ports matched by LVS | 51 and 23 |
 
-The planted fault tests/faults/core_cm2_on_source.patch (CM2 on the pass device's source) applies to this script. On a copy of the project with the patch, `signoff sim signoff/julion.toml ofa_loop` (extracted, every corner, both Rref) gives 0 deg for both loops, because the common-mode step never settles (215% to 456% of its peak left between 600 us and 800 us).
+The planted fault tests/faults/core_cm2_on_source.patch (CM2 on the pass device's source) applies to this script; signoff/excitation_core.toml runs it. On a copy of the project with the patch, `signoff sim signoff/julion.toml ofa_loop` (extracted, every corner, both Rref) gives 0 deg for both loops, because the common-mode step never settles (215% to 456% of its peak left between 600 us and 800 us).
 
 Magic adds 0.095 fF/um2 between the plates of every MIM unit for the metal4 over the top plate, on top of the kit's model. The top plate lies between metal4 and the bottom plate, so this is most likely counted twice. It raises CM1 and CM2 by about 5% in the extracted netlist. In the core with the swapped CM1 plates, removing it from a copy of the netlist moved the worst margin at ss_1v62_0C and 1 Mohm by 2.8 deg.
 
