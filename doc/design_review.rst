@@ -239,10 +239,12 @@ bench that made it.
    * - Z
      - A tighter tolerance on every transient run would not fit CI.
      - serious
-     - The tolerance is tightened only where the ratio error needs it (U).
-       The CPU minutes of each bench are printed, and their sum exceeds the
-       200-minute aim (see the closing figures of the last CI run in the
-       README).
+     - No bench is tightened: the ratio error needs reltol = 1e-5, which
+       CI cannot carry (U), and testmode and imbalance agree with a run ten
+       times tighter at the default. The CPU minutes of each bench are
+       printed; a clean-clone CI run on 8 cores took 2033 s and 241 CPU
+       minutes, within 45 minutes but over the 200-minute aim, half of it
+       in the imbalance bench (README).
      - .ci/run
    * - AA
      - A clamp of K2 and K4 to 0.15 V would take the nfet pass device's
@@ -255,7 +257,7 @@ bench that made it.
        the 0.25% row at Rx = 0.1 Rref.
      - moderate
      - The scatter is budgeted at 0.045% rms at Rx = 10 kohm. It is not met
-       (0.049% to 0.054%), because the IA's sampled noise is 4.2 uV to
+       (0.048% to 0.054% in CI), because the IA's sampled noise is 4.2 uV to
        4.7 uV against about 3.5 uV; three designs are recorded in
        doc/notes/reading-noise/.
      - reading_noise, row reading_scatter_low (in signoff/pending)

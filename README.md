@@ -23,24 +23,24 @@ Julion is a microwatt conductivity front end on SKY130 for a wearable sweat moni
 
 ## Results
 
-The whole-circuit figures below come from a `.ci/run` on a clean clone (function and startup), and the others from `signoff sim` of one bench at a time on the same circuit, with the bench and corner named; where a row was not run on the present circuit it says so. The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model bench compares the real-number model with the transistors at tt_1v80_27C, and the sequencer bench and the flow run without an analog corner. The datasheet is doc/datasheet.md. Every whole-circuit bench runs at ngspice's default tolerance, which leaves up to about 0.16 percentage point of simulator error in the ratio errors at ss_1v62_0C: the function bench there reads 0.166% at Rx = 10 kohm, against 0.0018% to 0.0066% at reltol = 1e-5, which CI cannot afford (doc/notes/simulator-tolerance.md). The whole-circuit benches simulate the extracted core with its parallel fingers merged (doc/notes/simulation-cost.md).
+Every figure below comes from a `.ci/run` on a clean clone of the present circuit (CI), unless its run says otherwise. The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model bench compares the real-number model with the transistors at tt_1v80_27C, and the sequencer bench and the flow run without an analog corner. The datasheet is doc/datasheet.md. Every whole-circuit bench runs at ngspice's default tolerance, which leaves up to about 0.16 percentage point of simulator error in the ratio errors at ss_1v62_0C: the function bench there reads 0.166% at Rx = 10 kohm, against 0.0018% to 0.0066% at reltol = 1e-5, which CI cannot afford (doc/notes/simulator-tolerance.md). The whole-circuit benches simulate the extracted core with its parallel fingers merged (doc/notes/simulation-cost.md).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Ratio error, Rx = 50 kohm, typical | at most 0.25% | 0.024% | function, tt_1v80_27C (CI) |
 | Ratio error, Rx 10 to 100 kohm, Rref 100 kohm | at most 0.25% (stretch 0.05%) | 0.0015% to 0.193% (0.166% to 0.193% at ss_1v62_0C at 10 and 31.6 kohm, so the stretch goal is missed there) | function, all three corners (CI) |
-| Ratio error of the first measurement after reset, discharged capacitors | at most 0.25% | 0.027% at tt_1v80_27C | startup (signoff sim, tt_1v80_27C); other corners in CI |
-| Offset before calibration, input-referred | reported | 0.00002 uV to 0.00019 uV (no mismatch) | function, all corners (CI) |
+| Ratio error of the first measurement after reset, discharged capacitors | at most 0.25% | 0.0028% to 0.085% (0.085% at ss_1v62_0C) | startup, all corners, Rx = 50 kohm (CI) |
+| Offset before calibration, input-referred | reported | 0.00002 uV to 0.00081 uV (no mismatch) | function, all corners (CI) |
 | Supply current, Rref = 100 kohm | at most 18 uA (stretch 10 uA) | 5.95 uA | function, tt_1v80_27C (CI) |
-| Charge imbalance, 20 chop periods | at most 0.1% | 0.049% without mismatch (0.033% to 0.049% over 10 samples before the OTA-load and IA changes) | imbalance, tt_1v80_27C, one run without mismatch (ngspice on the signoff deck) |
-| OFA phase margin, pfet pass device | at least 55 deg | 73.5 deg worst | ofa_loop, all corners, Rref 10 kohm and 1 Mohm, both chop states, extracted core (signoff sim) |
+| Charge imbalance, 20 chop periods | at most 0.1% | 0.0533% to 0.0594% over 10 mismatch samples | imbalance, tt_1v80_27C (CI) |
+| OFA phase margin, pfet pass device | at least 55 deg | 73.5 deg worst | ofa_loop, all corners, Rref 10 kohm and 1 Mohm, both chop states, extracted core (CI) |
 | OFA phase margin, nfet pass device | at least 55 deg | 69.6 deg worst | ofa_loop, as above |
 | Lesser OFA margin of the drawn core | at least 55 deg | 69.6 deg | ofa_loop in excitation_core.toml (CI, SIGNOFF PASS with DRC and LVS) |
-| Test-mode ratio, mismatch | 0.4975 to 0.5025 | 0.49924 to 0.50054 before the IA change; not yet run on the present circuit outside CI | testmode, tt_1v80_27C, 10 samples |
-| Input-referred noise, 10 Hz to 10 kHz | at most 10 uVrms | 7.76 to 9.60 uVrms | noise, all corners (.noise estimate, signoff sim) |
-| IA differential phase margin | at least 55 deg | 89.2 deg worst | ia_loop, all corners (signoff sim) |
-| IA common-mode phase margin | at least 55 deg | 86.7 deg worst | ia_loop, all corners (signoff sim) |
-| Model's ratio error against the transistors' | at most 0.1 pp | 0.050 pp (Rx 10 kohm, present IA, OTA load before its change) | model, tt_1v80_27C, model against schematic (signoff sim) |
+| Test-mode ratio, mismatch | 0.4975 to 0.5025 | 0.49956 to 0.50056 | testmode, tt_1v80_27C, 10 samples (CI) |
+| Input-referred noise, 10 Hz to 10 kHz | at most 10 uVrms | 7.76 to 9.60 uVrms | noise, all corners (.noise estimate, CI) |
+| IA differential phase margin | at least 55 deg | 89.2 deg worst | ia_loop, all corners (CI) |
+| IA common-mode phase margin | at least 55 deg | 86.7 deg worst | ia_loop, all corners (CI) |
+| Model's ratio error against the transistors' | at most 0.1 pp | 0.0477 pp (Rx 10 kohm), 0.0483 pp (Rx 100 kohm) | model, tt_1v80_27C, model against the transistors (CI) |
 | Failed checks of the sequencer bench | 0 | 0 | sequencer, no corner |
 | Outputs unknown after reset | 0 | 0 | sequencer, no corner |
 | Sequencer setup slack, 5% derate | at least 0 ns | 9.38 ns (ss_100C_1v60), 9.81 ns (ff_n40C_1v95) | flow, routed |
@@ -52,22 +52,22 @@ Rows of the project's own, in signoff/julion.toml:
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | Loop current against VEX / Rref | -3% to 3% | -0.28% to -0.25% | function, all corners, Rx 10 to 100 kohm (CI) |
-| Leakage, worst I(Rref) - I(Rx) | at most 200 pA | 15 pA to 128 pA (128 pA at ff_1v98_70C, Rx 100 kohm, signoff sim) | function, as above |
-| Common-mode step residue, 600 us to 800 us after a 1 pC step | at most 2% of its peak | 0.57% worst | ofa_loop, all corners, both Rref (signoff sim) |
-| OTA tail headroom with the real bias cell | at least 0.15 V | 0.47 V (pfet OFA), 0.57 V (nfet OFA) at ss_1v62_0C | ofa_loop_bias, all corners, Rref 10 kohm (signoff sim) |
-| OTA input-pair headroom with the real bias cell | at least 0.15 V | 0.290 V (pfet OFA), 0.192 V (nfet OFA) at ff_1v98_70C | ofa_loop_bias, all corners, Rref 1 Mohm (signoff sim) |
-| IA closed-loop bandwidth | 1.22 kHz to 2 kHz | 1.27 kHz (ff_1v98_70C) to 1.53 kHz (ss_1v62_0C) | ia_loop, all corners (signoff sim) |
-| Model's loop current after BYP opens against the transistors' | at most 5 pp of VEX / Rref | 1.8 pp (Rx 10 kohm, present IA, OTA load before its change); 2.8 pp (Rx 100 kohm, with the earlier IA and OTA load) | model, tt_1v80_27C (signoff sim) |
-| Excitation noise at the sensor, Rx = Rref = 100 kohm | at most 30 uVrms | 46.6 to 57.9 uVrms, **not met** | excitation_noise, all corners (.noise estimate, signoff sim) |
-| Ratio scatter of one reading from that noise | at most 0.03% | 0.047% to 0.058%, **not met** | excitation_noise, all corners (.noise estimate) |
-| Ratio scatter of one reading, Rx = 10 kohm | at most 0.045% | 0.049% to 0.054%, **not met** | reading_noise, all corners (.noise estimate, signoff sim) |
-| Ratio scatter of one reading, Rx = 100 kohm | at most 0.03% | 0.030% to 0.033%, **not met** at tt and ff | reading_noise, all corners (.noise estimate, signoff sim) |
+| Leakage, worst I(Rref) - I(Rx) | at most 200 pA | 15 pA to 128 pA (128 pA at ff_1v98_70C, Rx 100 kohm) | function, as above (CI) |
+| Common-mode step residue, 600 us to 800 us after a 1 pC step | at most 2% of its peak | 0.57% worst | ofa_loop, all corners, both Rref (CI) |
+| OTA tail headroom with the real bias cell | at least 0.15 V | 0.47 V (pfet OFA), 0.57 V (nfet OFA) at ss_1v62_0C | ofa_loop_bias, all corners, Rref 10 kohm (CI) |
+| OTA input-pair headroom with the real bias cell | at least 0.15 V | 0.290 V (pfet OFA), 0.192 V (nfet OFA) at ff_1v98_70C | ofa_loop_bias, all corners, Rref 1 Mohm (CI) |
+| IA closed-loop bandwidth | 1.22 kHz to 2 kHz | 1.27 kHz (ff_1v98_70C) to 1.52 kHz (ss_1v62_0C) | ia_loop, all corners (CI) |
+| Model's loop current after BYP opens against the transistors' | at most 5 pp of VEX / Rref | 1.78 pp (Rx 10 kohm), 2.85 pp (Rx 100 kohm) | model, tt_1v80_27C (CI) |
+| Excitation noise at the sensor, Rx = Rref = 100 kohm | at most 30 uVrms | 46.6 to 57.9 uVrms, **not met** | excitation_noise, all corners (.noise estimate, CI) |
+| Ratio scatter of one reading from that noise | at most 0.03% | 0.047% to 0.058%, **not met** | excitation_noise, all corners (.noise estimate, CI) |
+| Ratio scatter of one reading, Rx = 10 kohm | at most 0.045% | 0.048% to 0.054%, **not met** | reading_noise, all corners (.noise estimate, CI) |
+| Ratio scatter of one reading, Rx = 100 kohm | at most 0.03% | 0.029% to 0.032%, **not met** at tt and ff | reading_noise, all corners (.noise estimate, CI) |
 
 The noise of one sample, referred to the IA input and taken over the whole band, is 4.2 to 4.7 uV (sample_noise_uv, noise bench, all corners, .noise estimate, signoff sim), against 29.5 uV with the IA before its output capacitors.
 
 The excitation-noise rows and the two reading-scatter rows stay in signoff/pending and are printed as unmet. Each names the records of three designs that did not reach the limit (doc/notes/excitation-noise/ and doc/notes/reading-noise/), as its out_of_reach list in signoff/julion.toml. The host samples OUTP - OUTN at an instant, so the noise of one sample is taken over the IA's whole bandwidth (sample_noise_uv), and the scatter of one reading combines it with the excitation noise that the IA's bandwidth passes (bench reading_noise).
 
-`.ci/run` prints each bench's CPU minutes summed over its runs, each planted fault's rerun on its own line, their sum, the CPU time of every process of `make check` and its wall time, and it fails when a run's CPU time cannot be read. The CI time is not within its aim. In a clean-clone CI run on 8 cores, with eight runs at once, each function run took 12.6 to 14.2 CPU minutes; a development run on one core took about 17% longer with the present IA than with the earlier one (doc/notes/ia.md). Ten function runs, three startup runs, thirteen testmode runs, ten imbalance runs (about 30 CPU minutes each, doc/notes/imbalance.md), the model bench and the planted faults add up to an estimated 800 CPU minutes, so a CI run takes well over an hour on 8 cores, against the 45 minutes and 200 CPU minutes that it aims at. The imbalance and testmode benches take most of it.
+`.ci/run` prints each bench's CPU minutes summed over its runs, each planted fault's rerun on its own line, their sum, the CPU time of every process of `make check` and its wall time, and it fails when a run's CPU time cannot be read. In a clean-clone CI run on this 8-core machine `make check` took 2033 s and 241 CPU minutes (101 passed, 0 failed), within the 45 minutes that CI aims at on 8 cores but over its 200 CPU minutes, so a 2-core machine of the same speed would need about 120 minutes, CI's whole limit. The imbalance bench takes half of it (10 mismatch samples of 82.4 ms, 121 CPU minutes), then function (12 runs, 42), testmode (10 samples, 37), the model bench and its planted fault (19) and startup (11); everything else takes about 10. The whole-circuit runs cost a third of what they did (a function run at most 3.9 CPU minutes against 12.6 to 14.2) since they simulate the extracted core with its parallel fingers merged and solve with KLU; most of what is left is the time steps that ngspice takes after each clock edge and the evaluation of the kit's transistors at each of them (doc/notes/simulation-cost.md). A reduced top level for the imbalance bench moved its figure by 0.0145 percentage point, three times what is allowed (doc/notes/imbalance.md).
 
 The excitation core is 542 um by 198 um (107166 um2, excitation_core.area_um2, CI run of signoff/excitation_core.toml). Its layout is drawn by layout/excitation_core.tcl (doc/notes/layout.md):
 

@@ -65,29 +65,29 @@ The figures come from `signoff run signoff/julion.toml` in CI at the corners tt_
 |---|---|---|---|---|---|---|
 | Ratio error after calibration | Rx = 50 kohm | | 0.024 | | % | function, tt, schematic (CI) |
 | Ratio error after calibration | Rx = 10, 31.6 and 100 kohm | 0.0015 | 0.0015 to 0.050 | 0.193 | % | function, all corners, schematic (CI) |
-| Ratio error of the first measurement after reset | discharged C1 to C3, Rx = 50 kohm | | 0.027 | | % | startup, tt, schematic (signoff sim) |
+| Ratio error of the first measurement after reset | discharged C1 to C3, Rx = 50 kohm | 0.0028 | 0.023 | 0.085 | % | startup, all corners, schematic (CI) |
 | Loop current error against VEX / Rref | at every STROBE, Rx 10 to 100 kohm | -0.28 | -0.25 | -0.25 | % | function, all corners, schematic (CI) |
-| I(Rref) - I(Rx) at the STROBEs | Rx 10 to 100 kohm | 15 | 18 to 24 | 128 | pA | function, all corners, schematic (CI; 128 pA at ff, 100 kohm from signoff sim) |
-| Net charge per chop period | Rx = Rref = 100 kohm, 20 periods, no mismatch | | 0.049 | | % of a half's charge | imbalance, tt, schematic (ngspice on the signoff deck) |
+| I(Rref) - I(Rx) at the STROBEs | Rx 10 to 100 kohm | 15 | 18 to 24 | 128 | pA | function, all corners, schematic (CI; 128 pA at ff, 100 kohm) |
+| Net charge per chop period | Rx = Rref = 100 kohm, 20 periods, 10 mismatch samples | 0.053 | | 0.059 | % of a half's charge | imbalance, tt, schematic (CI) |
 | Supply current | Rx = 50 kohm | | 5.95 | | uA | function, tt, schematic (CI) |
-| OFA phase margin, pfet pass device | Rref 10 kohm and 1 Mohm, both chop states | 73.5 | | | deg | ofa_loop, all corners, extracted (signoff sim) |
-| OFA phase margin, nfet pass device | as above | 69.6 | | | deg | ofa_loop, all corners, extracted (signoff sim) |
-| Residue of a 1 pC common-mode step, 600 to 800 us after it | Rref 10 kohm and 1 Mohm | | | 0.57 | % of its peak | ofa_loop, all corners, extracted (signoff sim) |
-| OTA tail headroom | VREFH from the bias cell | 0.47 | | | V | ofa_loop_bias, all corners, schematic (signoff sim) |
-| OTA input-pair headroom | VREFL from the bias cell, Rref = 1 Mohm | 0.192 | | | V | ofa_loop_bias, all corners, schematic (signoff sim) |
-| IA differential phase margin | | 89.2 | | | deg | ia_loop, all corners, schematic (signoff sim) |
-| IA common-mode phase margin | | 86.7 | | | deg | ia_loop, all corners, schematic (signoff sim) |
-| IA closed-loop bandwidth | | 1.27 | 1.43 | 1.53 | kHz | ia_loop, all corners, schematic (signoff sim) |
-| IA open-loop gain | +-0.2 V per side | 101.4 | 103.2 | 103.6 | dB | ia_loop, all corners, schematic (signoff sim) |
-| Input-referred noise of the IA | 10 Hz to 10 kHz | 7.76 | 8.45 | 9.60 | uVrms | noise, all corners, schematic (.noise estimate, signoff sim) |
-| Noise of one sample, input-referred | whole band, 10 Hz to 10 MHz | 4.21 | 4.42 | 4.73 | uVrms | noise, all corners, schematic (.noise estimate, signoff sim) |
-| Excitation noise at the sensor | Rx = Rref = 100 kohm, 10 Hz to 10 kHz | 46.6 | 51.3 | 57.9 | uVrms | excitation_noise, all corners, schematic (.noise estimate, signoff sim) |
-| Ratio scatter of one reading | Rx = 10 kohm, IA and excitation noise | 0.049 | 0.051 | 0.054 | % rms | reading_noise, all corners (.noise estimate, signoff sim) |
-| Ratio scatter of one reading | Rx = 100 kohm, IA and excitation noise | 0.030 | 0.031 | 0.033 | % rms | reading_noise, all corners (.noise estimate, signoff sim) |
-| Test-mode ratio | on-chip pair, 10 mismatch samples | 0.49924 | | 0.50054 | | testmode, tt, schematic, before the IA change (not rerun outside CI) |
+| OFA phase margin, pfet pass device | Rref 10 kohm and 1 Mohm, both chop states | 73.5 | | | deg | ofa_loop, all corners, extracted (CI) |
+| OFA phase margin, nfet pass device | as above | 69.6 | | | deg | ofa_loop, all corners, extracted (CI) |
+| Residue of a 1 pC common-mode step, 600 to 800 us after it | Rref 10 kohm and 1 Mohm | | | 0.57 | % of its peak | ofa_loop, all corners, extracted (CI) |
+| OTA tail headroom | VREFH from the bias cell | 0.47 | | | V | ofa_loop_bias, all corners, schematic (CI) |
+| OTA input-pair headroom | VREFL from the bias cell, Rref = 1 Mohm | 0.192 | | | V | ofa_loop_bias, all corners, schematic (CI) |
+| IA differential phase margin | | 89.2 | | | deg | ia_loop, all corners, schematic (CI) |
+| IA common-mode phase margin | | 86.7 | | | deg | ia_loop, all corners, schematic (CI) |
+| IA closed-loop bandwidth | | 1.27 | 1.43 | 1.52 | kHz | ia_loop, all corners, schematic (CI) |
+| IA open-loop gain | +-0.2 V per side | 101.4 | 103.2 | 103.6 | dB | ia_loop, all corners, schematic (CI) |
+| Input-referred noise of the IA | 10 Hz to 10 kHz | 7.76 | 8.45 | 9.60 | uVrms | noise, all corners, schematic (.noise estimate, CI) |
+| Noise of one sample, input-referred | whole band, 10 Hz to 10 MHz | 4.21 | 4.42 | 4.73 | uVrms | noise, all corners, schematic (.noise estimate, CI) |
+| Excitation noise at the sensor | Rx = Rref = 100 kohm, 10 Hz to 10 kHz | 46.6 | 51.3 | 57.9 | uVrms | excitation_noise, all corners, schematic (.noise estimate, CI) |
+| Ratio scatter of one reading | Rx = 10 kohm, IA and excitation noise | 0.048 | 0.050 | 0.054 | % rms | reading_noise, all corners (.noise estimate, CI) |
+| Ratio scatter of one reading | Rx = 100 kohm, IA and excitation noise | 0.029 | 0.030 | 0.032 | % rms | reading_noise, all corners (.noise estimate, CI) |
+| Test-mode ratio | on-chip pair, 10 mismatch samples | 0.49956 | | 0.50056 | | testmode, tt, schematic (CI) |
 | Offset before calibration, input-referred | Rx = 50 kohm, no mismatch | | 0.00005 | | uV | function, tt, schematic (CI) |
-| Model's ratio error against the transistors' | Rx = 10 kohm | | 0.050 | | percentage points | model, tt, model against schematic (signoff sim, OTA load before its change) |
-| Model's loop current after BYP opens against the transistors' | first 400 us of each half, Rx = 10 kohm | | 1.8 | | % of VEX / Rref | model, tt (signoff sim, OTA load before its change) |
+| Model's ratio error against the transistors' | Rx = 10 and 100 kohm | | 0.048 | | percentage points | model, tt, model against schematic (CI) |
+| Model's loop current after BYP opens against the transistors' | first 400 us of each half, Rx = 10 and 100 kohm | | 1.8 to 2.8 | | % of VEX / Rref | model, tt (CI) |
 | Sequencer slack, 5% derate | setup, ss_100C_1v60 and ff_n40C_1v95 | 9.38 | | | ns | flow, routed sky130_fd_sc_hd |
 | Sequencer slack, 5% derate | hold, ss_100C_1v60 and ff_n40C_1v95 | 0.159 | | | ns | flow, routed sky130_fd_sc_hd |
 
@@ -152,7 +152,7 @@ The excitation noise is the noise of the loop current, seen as a voltage across 
 
 ## Real-number model
 
-model/julion_fe_model.sv is a real-number SystemVerilog model of the front end for the chip's simulations. It instantiates the sequencer's RTL, so STROBE, CHOP and PHASE are the same as on silicon, and computes OUTP and OUTN from the loop current, the leakage difference, the IA's gain, offsets and settling, with optional seeded noise of one sample. Its parameters come from block benches at the same corner (doc/notes/model.md). The OFAs are described by the crossover of their loops, the charge that each half loses when the sensor current starts, and the drop, onset and overshoot decay of the current through Rref, so the model's current over the first 400 us of a half follows the transistors' within 1.8% of VEX / Rref at Rx = 10 kohm (model bench, tt_1v80_27C, with the OTA load before its change). At tt_1v80_27C its ratio error differs from the transistors' by 0.050 percentage point at Rx = 10 kohm (same run). doc/model_sweep.md and the plot below were made with the model parameters of the IA before its output capacitors, and have not been regenerated.
+model/julion_fe_model.sv is a real-number SystemVerilog model of the front end for the chip's simulations. It instantiates the sequencer's RTL, so STROBE, CHOP and PHASE are the same as on silicon, and computes OUTP and OUTN from the loop current, the leakage difference, the IA's gain, offsets and settling, with optional seeded noise of one sample. Its parameters come from block benches at the same corner (doc/notes/model.md). The OFAs are described by the crossover of their loops, the charge that each half loses when the sensor current starts, and the drop, onset and overshoot decay of the current through Rref, so the model's current over the first 400 us of a half follows the transistors' within 1.8% (Rx = 10 kohm) and 2.8% (Rx = 100 kohm) of VEX / Rref (model bench, tt_1v80_27C, CI). At tt_1v80_27C its ratio error differs from the transistors' by 0.048 percentage point at Rx = 10 and 100 kohm (same run). doc/model_sweep.md and the plot below use the parameters of that run: without noise the model reads +0.0067% to +0.047%, growing with Rx / Rref, and one reading scatters by 0.025% to 0.052% with the noise of one sample. The transistor points are the function runs of the same CI run, at the default tolerance (up to about 0.16 point of simulator error at ss_1v62_0C).
 
 ![Ratio error against Rx](ratio_error.png)
 
@@ -164,11 +164,11 @@ The excitation core (both OFAs with their pass devices, the chopper and K1 to K4
 
 ## Main curves
 
-The loop current around the start of a drive half shows the step of the floating electrode. The current drops to about 70% of VEX / Rref when BYP opens, is back at 100% after 80 us to 100 us, overshoots by 4% (CHOP low) to 6% (CHOP high) and is within 1% of VEX / Rref 400 us after the start (drive_start bench, tt_1v80_27C, Rx = Rref = 100 kohm, schematic with the extracted core). At the STROBEs, 1.5 ms after the start, it is within 0.26% of VEX / Rref at every corner (function bench).
+The loop current around the start of a drive half shows the step of the floating electrode. The current drops to about 69% of VEX / Rref when BYP opens, is back at 100% after 80 us (CHOP low) to 99 us (CHOP high), overshoots by 4.1% (CHOP low) to 7.0% (CHOP high) and is within 0.7% of VEX / Rref 400 us after the start (drive_start bench, tt_1v80_27C, Rx = Rref = 100 kohm, schematic with the extracted core, `make plots` on the present circuit). At the STROBEs, 1.5 ms after the start, it is within 0.26% of VEX / Rref at every corner (function bench).
 
 ![Loop current at the start of a drive half](drive_start.png)
 
-The OFA margins change little with Rref up to 316 kohm and fall at 1 Mohm, where the pass devices' transconductance is lowest (ofa_loop bench, every corner, Rref from 10 kohm to 1 Mohm, extracted core). The plot was made before the OTAs' mirror load changed; the present core gives 69.6 deg worst at 1 Mohm (ofa_loop, signoff sim).
+The OFA margins change little with Rref up to 316 kohm and fall at 1 Mohm, where the pass devices' transconductance is lowest (ofa_loop bench, every corner, Rref from 10 kohm to 1 Mohm, extracted core). The plot is of the present core (`make plots`, extracted core with its fingers merged, Rref 10 kohm, 31.6 kohm, 100 kohm, 316 kohm and 1 Mohm): 69.6 deg worst at 1 Mohm, at ff_1v98_70C, as in CI.
 
 ![OFA phase margin against Rref](ofa_margins.png)
 
@@ -180,7 +180,7 @@ Test mode needs the supply, VEX, IBIAS and the clock, and no Rref, capacitor or 
 2. Hold TEST high and release RST_N. TEST passes a two-stage synchroniser, so the first chop period after release runs in normal mode and gives two STROBEs at PHASE 0, which the tester discards. The sequencer enters test mode in the dead time before the second CHOP-high half and restarts at PHASE 0.
 3. In test mode, TST connects the on-chip Rref_t (100 kohm) between RREF1 and RREF2 and Rx_t (50 kohm) between E1 and E2. K1 and K3 stay closed and K2 and K4 stay open. The IA reads Rref_t and Rx_t at their own terminals through the test-pair inputs of its mux.
 4. Sample OUTP - OUTN at the falling edges of STROBE with CHOP and PHASE. The entry that follows reset is not muted, so the next 12 STROBEs are one whole measurement. After any later change of TEST, STROBE stays low for one whole measurement (12 halves), and a change in the last two cycles before a CHOP-high half acts one chop period later.
-5. Form Voff, Vref and Vx as in the three-signal calibration and the ratio (Vx - Voff) / (Vref - Voff). It must lie between 0.4975 and 0.5025. The testmode bench gives 0.49924 to 0.50054 over 10 mismatch samples at tt_1v80_27C (schematic with the extracted core).
+5. Form Voff, Vref and Vx as in the three-signal calibration and the ratio (Vx - Voff) / (Vref - Voff). It must lie between 0.4975 and 0.5025. The testmode bench gives 0.49956 to 0.50056 over 10 mismatch samples at tt_1v80_27C (schematic with the extracted core, CI).
 
 Test mode does not exercise the pfet OFA's step at the start of a CHOP-low half or the floating loop, because K3 holds BN at VSS and K1 holds BP at VDD. C3, the isolation capacitors, the clamps K2 and K4 and the charge balance are checked only in the application.
 
@@ -190,6 +190,6 @@ Test mode does not exercise the pfet OFA's step at the start of a CHOP-low half 
 |---|---|---|---|
 | Excitation noise at the sensor | at most 30 uVrms | 46.6 to 57.9 uVrms | The OTAs' second stages dominate, and their current is held at about 6 nA by the inner loop's stability at Rref = 1 Mohm. Three designs are recorded in doc/notes/excitation-noise/. |
 | Ratio scatter of one reading from that noise | at most 0.03% | 0.047% to 0.058% | It follows from the excitation noise. |
-| Ratio scatter of one reading, Rx = 10 kohm | at most 0.045% | 0.049% to 0.054% | The IA's noise of one sample is 4.2 to 4.7 uV against about 3.5 uV. Three designs are recorded in doc/notes/reading-noise/. |
-| Ratio scatter of one reading, Rx = 100 kohm | at most 0.03% | 0.030% to 0.033% | Set by the excitation noise. |
+| Ratio scatter of one reading, Rx = 10 kohm | at most 0.045% | 0.048% to 0.054% | The IA's noise of one sample is 4.2 to 4.7 uV against about 3.5 uV. Three designs are recorded in doc/notes/reading-noise/. |
+| Ratio scatter of one reading, Rx = 100 kohm | at most 0.03% | 0.029% to 0.032% | Set by the excitation noise. |
 | Ratio error, stretch goal | at most 0.05% | up to 0.193% at ss_1v62_0C | Includes up to about 0.16 percentage point of simulator error at the default tolerance (0.0018% to 0.0066% at reltol = 1e-5, ss_1v62_0C, Rx = 10 kohm). A stretch goal gates nothing. |

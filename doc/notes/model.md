@@ -57,25 +57,25 @@ The command writes model_params.txt into the run folder, runs the model's testbe
 
 ## Results
 
-`signoff sim signoff/julion.toml model --corner tt_1v80_27C --at rx=...`, extracted excitation core and schematics of the other cells, three ngspice jobs at once. The run at Rx = 10 kohm has the present IA and the OTAs' mirror load before its change (96/6); the run at Rx = 100 kohm has the IA before its output capacitors as well. Neither has been repeated on the present circuit outside CI.
+Clean-clone CI run of the present circuit (`.ci/run`, model bench at tt_1v80_27C, Rx = 10 kohm and 100 kohm, the extracted core with its parallel fingers merged and the schematics of the other cells, default tolerance).
 
-| Figure | Rx = 10 kohm | Rx = 100 kohm (earlier IA) |
+| Figure | Rx = 10 kohm | Rx = 100 kohm |
 |---|---|---|
-| Model ratio error | -0.0018% | +0.0076% |
-| Transistor ratio error | -0.0522% | -0.0249% |
-| gap_pp | 0.050 | 0.032 |
-| start_gap_high_pp, start_gap_low_pp | 1.82, 0.44 | 2.77, 2.50 |
-| OFAN_CROSSOVER, OFAP_CROSSOVER | 2.05 kHz, 2.04 kHz | 1.80 kHz, 1.79 kHz |
-| OFAN_DROP, OFAP_DROP (per volt of Vx) | 7.6, 5.1 | 3.3, 4.3 |
-| OFAN_ONSET, OFAP_ONSET | 1.0 us, 0.6 us | 1.2 us, 3.1 us |
-| OFAN_LOSS, OFAP_LOSS (per volt of Vx) | 47.9 us, 59.0 us | 22.8 us, 40.4 us |
-| OFAN_TAIL, OFAP_TAIL | 51.9 us, 66.7 us | 41.9 us, 80.9 us |
-| IA_TAU, IA_AOL | 106 us, 105.0 dB | 1.87 us, 95.4 dB |
-| IA_NOISE_RMS (one sample), EXC_NOISE_RMS (through the IA) | 4.42 uV, 30.3 uV | 30.0 uV, 55.9 uV |
-| Run times: function, startup, ia_tran | 550 s, 156 s, 192 s | 760 s, 242 s, 226 s |
+| Model ratio error | -0.0020% | +0.0468% |
+| Transistor ratio error | -0.0497% | -0.0015% |
+| gap_pp | 0.048 | 0.048 |
+| start_gap_high_pp, start_gap_low_pp | 1.78, 0.41 | 2.67, 2.85 |
+| OFAN_CROSSOVER, OFAP_CROSSOVER | 2.04 kHz, 2.03 kHz | 1.80 kHz, 1.79 kHz |
+| OFAN_DROP, OFAP_DROP (per volt of Vx) | 7.5, 5.5 | 3.4, 4.5 |
+| OFAN_ONSET, OFAP_ONSET | 1.0 us, 0.7 us | 1.2 us, 3.4 us |
+| OFAN_LOSS, OFAP_LOSS (per volt of Vx) | 46.5 us, 57.6 us | 23.0 us, 41.1 us |
+| OFAN_TAIL, OFAP_TAIL | 51.9 us, 62.9 us | 41.9 us, 79.5 us |
+| IA_TAU, IA_AOL | 106 us, 105.0 dB | 106 us, 105.0 dB |
+| IA_NOISE_RMS (one sample), EXC_NOISE_RMS (through the IA) | 4.42 uV, 29.6 uV | 4.42 uV, 29.6 uV |
+| Run times as the bench prints them (function, startup, ia_tran; other CI runs alongside) | 204 s, 57 s, 86 s | 196 s, 60 s, 89 s |
 
 At Rx = 10 kohm the drop is only a few percent of the current, so the drop, onset and loss per volt are less certain there than at 100 kohm, and the largest difference from the transistors is set by the first microseconds after BYP opens, where the transistors' current falls through the switch's edge.
 
-The transistors read about 0.05% more negative than the model at Rx = 10 kohm with the present IA, and most of it sits in the reference phase. We take it for the simulator's error on the charge of the IA's floating summing nodes at the default tolerance (doc/notes/simulator-tolerance.md), which the model does not carry.
+The transistors read about 0.05% more negative than the model at Rx = 10 kohm with the present IA, and most of it sits in the reference phase. We take it for the simulator's error on the charge of the IA's floating summing nodes at the default tolerance (doc/notes/simulator-tolerance.md), which the model does not carry. At Rx = 100 kohm it is the model that reads 0.047% more; that was not traced.
 
-The sweep of doc/model_sweep.md (model/sweep.py, outside CI) takes the parameter file of the run at Rx = 100 kohm. The OFA gains and gain-bandwidths and the sensor pair's coefficients come from that Rx only and are used at every other Rx and Rref. The sensor pair's offset was measured at two points only (10 mV and 100 mV), and its square law is an assumption that matches both within 0.1 uV. Without noise the model reads -0.0001% to +0.008% over the sweep. With noise one reading scatters by 0.04% to 0.09%, the larger values at Rx = 0.1 Rref, where the IA's 7.8 uV is 0.08% of Vx. That sweep used the parameters of the IA before its output capacitors, with the noise of the 10 kHz band, and has not been regenerated.
+The sweep of doc/model_sweep.md (model/sweep.py, outside CI) takes the parameter file of the run at Rx = 100 kohm. The OFA gains and gain-bandwidths and the sensor pair's coefficients come from that Rx only and are used at every other Rx and Rref. The sensor pair's offset was measured at two points only (10 mV and 100 mV), and its square law is an assumption that matches both within 0.1 uV. The sweep was regenerated with the parameter file of the model bench's run at Rx = 100 kohm in a clean-clone CI run of the present circuit (tt_1v80_27C). Without noise the model reads +0.0066% to +0.047% over the sweep, growing with Rx / Rref at every Rref, where the sweep with the IA before its output capacitors read -0.0001% to +0.008%. At Rx = Rref = 100 kohm the transistors read 0.0015% in the same CI run, so at high Rx / Rref the model reads about 0.045 point more than the transistors (the model_agreement row reads 0.048 pp there); the cause was not traced. With the noise of one sample, one reading scatters by 0.025% to 0.052%, the larger values at Rx = 0.1 Rref.
