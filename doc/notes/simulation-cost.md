@@ -26,3 +26,11 @@ The merge turns 133 transistors into 31 instances, each group of one model, gate
 - A maximum step of 5 us: 3% fewer iterations and the offset-phase sample moved from 0.387 uV to 0.606 uV; not kept.
 - A clock edge of 50 ns or 500 ns instead of 5 ns: 4 to 13% fewer time points, as many iterations.
 - `method=gear`: 45% more iterations.
+
+## Measured and not taken
+
+The IA and bias schematics draw their unit devices one by one (the IA's nine tail units and three CMFB loads a side, the bias cell's ten IBIAS diodes and its 4-unit mirrors): 43 transistors that a schematic could draw as 15 instances with mult. A copy of a 2 ms run with those units merged in its netlist took 15% less device evaluation time (12.6 s against 14.9 s) for the same iterations and the same first STROBE sample within 0.02 nV. That would take about 12% off a whole-circuit run, and CI from 241 to about 212 CPU minutes. It was not done here: it changes two drawn schematics and their comments, and needs one more whole CI run.
+
+## CI
+
+In the clean-clone CI run with the merged core and KLU, `make check` took 2033 s and 241 CPU minutes on 8 cores; by bench (CPU minutes summed over runs): imbalance 121.2 (10 runs, at most 13.9 each), function 42.3 (12, at most 3.9), testmode 36.7 (10, at most 4.2), startup 10.9, model 10.1 and its planted fault 9.0, the other planted faults 3.6, flow 2.0, the small-signal benches about 2.5. The run before the merge and KLU (12 function runs of 12.6 to 14.2 CPU minutes each) did not finish within CI's 120 minutes on another machine.
