@@ -135,7 +135,7 @@ A half period is 64 clock cycles. BYP closes at cycle 0 while the E2 side of the
 | Python 3 with pytest | the three-signal calibration of the strobe samples, the model bench, the flow's report reader and their tests |
 | OpenROAD-flow-scripts in $FLOW_HOME (OpenROAD, Yosys) | the sequencer's flow, flow/run_flow.sh (doc/notes/flow.md) |
 | matplotlib (PyPI) | the datasheet's plots and the model sweep's plot, outside CI |
-| `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is listed in signoff/pending |
+| `signoff` | the project's sign-off command; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is listed in signoff/pending. `make layout` also runs its `signoff extract` for the core's extracted netlist, whose parallel fingers layout/merge_fingers.py merges for the whole-circuit benches |
 
 The kit's sky130_fd_sc_hd SPICE netlist gives its transistors no junction areas. It is used as the kit ships it, so the switch drivers are simulated without drain and source junctions.
 
@@ -145,7 +145,7 @@ The kit's sky130_fd_sc_hd SPICE netlist gives its transistors no junction areas.
 |---|---|
 | cells/ | xschem leaf cells: bias, ofa_pfet, ofa_nfet, chopper, reset_switches, test_pair, ia_mux, ia |
 | spice/ | excitation_core and julion_fe, hand-written SPICE |
-| layout/ | the Magic script that draws the excitation core, and its plot script |
+| layout/ | the Magic script that draws the excitation core, its plot script, and the script that merges the extracted core's parallel fingers for simulation |
 | rtl/ | julion_sequencer.sv |
 | benches/ | ngspice decks, the board include, the calibration script, the model bench (benches/model/) and the sequencer's testbenches (benches/sequencer/) |
 | model/ | the real-number model, its testbench and the sweep behind doc/model_sweep.md |
