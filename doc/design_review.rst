@@ -195,9 +195,10 @@ bench that made it.
        reference phase's 0.4 V output step. A run at 1e-5 costs about four
        times the default, which CI cannot carry, so every whole-circuit
        bench stays at the default and the ratio errors carry up to about
-       0.16 percentage point of simulator error at ss_1v62_0C. testmode's
-       default agrees with 1e-4 within 0.0011 point
-       (doc/notes/simulator-tolerance.md).
+       0.16 percentage point of simulator error at ss_1v62_0C. The
+       defaults of testmode and imbalance agree with 1e-4 within 0.0011 and
+       0.0004 point (doc/notes/simulator-tolerance.md). Listed in
+       signoff/pending as tolerance.
      - make tolerance (outside CI)
    * - V
      - The model's OFA parameters were fitted gain-bandwidths of 40 kHz to

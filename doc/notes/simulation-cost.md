@@ -6,7 +6,7 @@ A whole-circuit run (function, startup, testmode, imbalance and the model bench'
 
 The reference run took 5654 accepted time points and 21166 iterations in 2 ms; 70% of the CPU time was the evaluation of the devices (matrix load), 14% the factorisation. About 78% of the time points lie within 76 ns of a clock edge: each corner of the CLK source's pulse is a breakpoint, after which ngspice cuts the step to a tenth of the step before it (or of the time to the next breakpoint) and then doubles it back to the 2 us maximum, about 20 to 33 steps an edge. Between the edges the maximum step of 2 us sets about 15 steps a clock period.
 
-Of the 437 transistors of the front end, the extracted excitation core held 137, because Magic extracts each gate stripe of a multi-finger device as a transistor of its own: the 18-finger input pairs, the 12-finger mirrors and their dummies. A run with the core's schematic (35 transistors) in its place took 37% less device evaluation time.
+Of the 410 transistors of the front end, the extracted excitation core held 137, because Magic extracts each gate stripe of a multi-finger device as a transistor of its own: the 18-finger input pairs, the 12-finger mirrors and their dummies. A run with the core's schematic (35 transistors) in its place took 37% less device evaluation time.
 
 ## Kept
 
