@@ -243,9 +243,10 @@ bench that made it.
      - No bench is tightened: the ratio error needs reltol = 1e-5, which
        CI cannot carry (U), and testmode and imbalance agree with a run ten
        times tighter at the default. The CPU minutes of each bench are
-       printed; a clean-clone CI run on 8 cores took 2033 s and 241 CPU
-       minutes, within 45 minutes but over the 200-minute aim, half of it
-       in the imbalance bench (README).
+       printed; two clean-clone CI runs on 8 cores took 2033 s and 2261 s
+       and 241 and 269 CPU minutes, within 45 minutes but over the
+       200-minute aim, half of it in the imbalance bench (README). Listed
+       in signoff/pending as cpu_budget.
      - .ci/run
    * - AA
      - A clamp of K2 and K4 to 0.15 V would take the nfet pass device's

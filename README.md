@@ -67,7 +67,7 @@ The noise of one sample, referred to the IA input and taken over the whole band,
 
 The excitation-noise rows and the two reading-scatter rows stay in signoff/pending and are printed as unmet. Each names the records of three designs that did not reach the limit (doc/notes/excitation-noise/ and doc/notes/reading-noise/), as its out_of_reach list in signoff/julion.toml. The host samples OUTP - OUTN at an instant, so the noise of one sample is taken over the IA's whole bandwidth (sample_noise_uv), and the scatter of one reading combines it with the excitation noise that the IA's bandwidth passes (bench reading_noise).
 
-`.ci/run` prints each bench's CPU minutes summed over its runs, each planted fault's rerun on its own line, their sum, the CPU time of every process of `make check` and its wall time, and it fails when a run's CPU time cannot be read. In a clean-clone CI run on this 8-core machine `make check` took 2033 s and 241 CPU minutes (101 passed, 0 failed), within the 45 minutes that CI aims at on 8 cores but over its 200 CPU minutes, so a 2-core machine of the same speed would need about 120 minutes, CI's whole limit. The imbalance bench takes half of it (10 mismatch samples of 82.4 ms, 121 CPU minutes), then function (12 runs, 42), testmode (10 samples, 37), the model bench and its planted fault (19) and startup (11); everything else takes about 10. The whole-circuit runs cost a third of what they did (a function run at most 3.9 CPU minutes against 12.6 to 14.2) since they simulate the extracted core with its parallel fingers merged and solve with KLU; most of what is left is the time steps that ngspice takes after each clock edge and the evaluation of the kit's transistors at each of them (doc/notes/simulation-cost.md). A reduced top level for the imbalance bench moved its figure by 0.0145 percentage point, three times what is allowed (doc/notes/imbalance.md).
+`.ci/run` prints each bench's CPU minutes summed over its runs, each planted fault's rerun on its own line, their sum, the CPU time of every process of `make check` and its wall time, and it fails when a run's CPU time cannot be read. In a clean-clone CI run on this 8-core machine `make check` took 2033 s and 241 CPU minutes, and in a second clean-clone run of the same circuit 2261 s and 269 CPU minutes (101 passed, 0 failed in both), within the 45 minutes that CI aims at on 8 cores but over its 200 CPU minutes, so a 2-core machine of the same speed would need 120 to 135 minutes, more than CI's limit. The imbalance bench takes half of it (10 mismatch samples of 82.4 ms, 121 to 145 CPU minutes), then function (12 runs, 41 to 42), testmode (10 samples, 37 to 41), the model bench and its planted fault (about 20) and startup (10 to 11); everything else takes about 10. The whole-circuit runs cost a third of what they did (a function run at most 3.9 CPU minutes against 12.6 to 14.2) since they simulate the extracted core with its parallel fingers merged and solve with KLU; most of what is left is the time steps that ngspice takes after each clock edge and the evaluation of the kit's transistors at each of them (doc/notes/simulation-cost.md). A reduced top level for the imbalance bench moved its figure by 0.0145 percentage point, three times what is allowed (doc/notes/imbalance.md).
 
 The excitation core is 542 um by 198 um (107166 um2, excitation_core.area_um2, CI run of signoff/excitation_core.toml). Its layout is drawn by layout/excitation_core.tcl (doc/notes/layout.md):
 

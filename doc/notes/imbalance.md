@@ -19,4 +19,4 @@ In 4.12 ms development runs KLU took 84 s against 97 s with the default solver o
 
 ## Time limit
 
-A run took 34 CPU minutes on this machine under load before the core's parallel fingers were merged for simulation and KLU was used (doc/notes/simulation-cost.md). In a clean-clone CI run afterwards the ten runs took at most 13.9 CPU minutes each, 121.2 in all, half of CI's 241 CPU minutes. The bench keeps `minutes = 120` in signoff/julion.toml, so that a run stays under a third of its limit on a machine two times slower. Its figure at the default tolerance agrees with reltol = 1e-4 within 0.0004 percentage point (doc/notes/simulator-tolerance.md).
+A run took 34 CPU minutes on this machine under load before the core's parallel fingers were merged for simulation and KLU was used (doc/notes/simulation-cost.md). In two clean-clone CI runs afterwards the ten runs took at most 13.9 and 16.3 CPU minutes each, 121.2 and 144.7 in all, half of CI's 241 and 269 CPU minutes. The bench keeps `minutes = 120` in signoff/julion.toml, so that a run stays under a third of its limit on a machine two times slower. Its figure at the default tolerance agrees with reltol = 1e-4 within 0.0004 percentage point (doc/notes/simulator-tolerance.md).

@@ -33,4 +33,4 @@ The IA and bias schematics draw their unit devices one by one (the IA's nine tai
 
 ## CI
 
-In the clean-clone CI run with the merged core and KLU, `make check` took 2033 s and 241 CPU minutes on 8 cores; by bench (CPU minutes summed over runs): imbalance 121.2 (10 runs, at most 13.9 each), function 42.3 (12, at most 3.9), testmode 36.7 (10, at most 4.2), startup 10.9, model 10.1 and its planted fault 9.0, the other planted faults 3.6, flow 2.0, the small-signal benches about 2.5. The run before the merge and KLU (12 function runs of 12.6 to 14.2 CPU minutes each) did not finish within CI's 120 minutes on another machine.
+In the first clean-clone CI run with the merged core and KLU, `make check` took 2033 s and 241 CPU minutes on 8 cores (a second run of the same circuit 2261 s and 269, with the imbalance bench at 144.7); by bench (CPU minutes summed over runs): imbalance 121.2 (10 runs, at most 13.9 each), function 42.3 (12, at most 3.9), testmode 36.7 (10, at most 4.2), startup 10.9, model 10.1 and its planted fault 9.0, the other planted faults 3.6, flow 2.0, the small-signal benches about 2.5. The run before the merge and KLU (12 function runs of 12.6 to 14.2 CPU minutes each) did not finish within CI's 120 minutes on another machine.
