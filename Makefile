@@ -80,6 +80,7 @@ build/core/excitation_core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/exc
 # 133 transistors in 31 instances, each run about a third shorter.
 build/core/excitation_core.merged.spice: build/layout/excitation_core.gds build/core/excitation_core.spice layout/merge_fingers.py
 	@mkdir -p $(dir $@)
+	rm -f build/extracted/excitation_core.spice
 	signoff extract signoff/excitation_core.toml excitation_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/excitation_core.spice $@
 

@@ -62,6 +62,18 @@ def test_an_unparsed_token_fails():
         merge_fingers.merge(text)
 
 
+def test_a_netlist_without_transistors_fails():
+    text = "\n".join(line for line in NETLIST.splitlines() if "fet" not in line and not line.startswith("+"))
+    with pytest.raises(ValueError):
+        merge_fingers.merge(text)
+
+
+def test_a_netlist_without_subcircuit_fails():
+    text = "\n".join(line for line in NETLIST.splitlines() if not line.startswith((".subckt", ".ends")))
+    with pytest.raises(ValueError):
+        merge_fingers.merge(text)
+
+
 def test_a_multiplied_device_fails():
     text = NETLIST.replace("w=4 l=8", "w=4 l=8 m=2")
     with pytest.raises(ValueError):

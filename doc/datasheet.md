@@ -91,7 +91,7 @@ The figures come from `signoff run signoff/julion.toml` in CI at the corners tt_
 | Sequencer slack, 5% derate | setup, ss_100C_1v60 and ff_n40C_1v95 | 9.38 | | | ns | flow, routed sky130_fd_sc_hd |
 | Sequencer slack, 5% derate | hold, ss_100C_1v60 and ff_n40C_1v95 | 0.159 | | | ns | flow, routed sky130_fd_sc_hd |
 
-The ratio error is largest at ss_1v62_0C. The whole-circuit benches run at ngspice's default tolerance, and a convergence run of the function bench at ss_1v62_0C (Rx = 10 kohm, present circuit) read 0.166% at that tolerance, 0.150% at reltol = 1e-4 and 0.0018% to 0.0066% at reltol = 1e-5 (doc/notes/simulator-tolerance.md), so these figures carry up to about 0.16 percentage point of simulator error, which reads as error of the front end. The converged ratio error at that corner is under 0.01%.
+The ratio error is largest at ss_1v62_0C. The whole-circuit benches run at ngspice's default tolerance, and a convergence run of the function bench at ss_1v62_0C (Rx = 10 kohm, present circuit) read 0.166% at that tolerance, 0.150% at reltol = 1e-4 and 0.0018% to 0.0066% at reltol = 1e-5 (doc/notes/simulator-tolerance.md), so these figures carry up to about 0.16 percentage point of simulator error, which reads as error of the front end. The two runs at reltol = 1e-5 read under 0.01% there; no run ten times tighter than those was made.
 
 ## Sequence
 

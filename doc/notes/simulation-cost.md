@@ -20,17 +20,17 @@ The merge turns 133 transistors into 31 instances, each group of one model, gate
 
 ## Tried and not kept
 
-- A clock without corners (a behavioural source, VDD/2 (1 + tanh(sin(2 pi f t) / s)), with 5, 20, 50 and 100 ns edges through the same 50 ohm): 0.6 times the iterations, but at the default tolerance the steps straddled the edges of the pin's buffer, so the RTL saw them up to 1.8 us late (8 ms runs: STROBE and PHASE0 edges 16 ns to 1820 ns after the clock edge with 50 ns edges, against 8.7 to 13 ns with the pulse). A half period 1 us off is 0.05% of a half period's charge, half of the charge-balance limit. At reltol = 1e-4 the edges were resolved, but the run took more time than the pulse at the same tolerance (62734 against 41272 iterations).
+- A clock without corners (a behavioural source, VDD/2 (1 + tanh(sin(2 pi f t) / s)), with 5, 20, 50 and 100 ns edges through the same 50 ohm): 0.6 times the iterations, but at the default tolerance the steps straddled the edges of the pin's buffer, so the RTL saw them up to 1.8 us late (8 ms runs: STROBE and PHASE0 edges 16 ns to 1820 ns after the clock edge with 50 ns edges, against 8.7 to 13 ns with the pulse). A half period 1 us off is 0.05% of a half period's charge, half of the charge-balance limit. At reltol = 1e-4 the edges were resolved, but the run took more time than the pulse at the same tolerance (62734 iterations with 5 ns edges and 58512 with 20 ns, against 41272).
 - A clock from XSPICE's d_osc or square models through a dac_bridge: the cosimulation reported "time reversal" in the Icarus shim, and the first STROBE came 14 us late.
 - `.option bypass=1`: 20% more time points, and the first STROBE sample moved from 0.387 uV to -4843 uV.
 - A maximum step of 5 us: 3% fewer iterations and the offset-phase sample moved from 0.387 uV to 0.606 uV; not kept.
-- A clock edge of 50 ns or 500 ns instead of 5 ns: 4 to 13% fewer time points, as many iterations.
+- A clock edge of 50 ns or 500 ns instead of 5 ns: 4 to 13% fewer time points, but 4 to 10% more iterations.
 - `method=gear`: 45% more iterations.
 
 ## Measured and not taken
 
-The IA and bias schematics draw their unit devices one by one (the IA's nine tail units and three CMFB loads a side, the bias cell's ten IBIAS diodes and its 4-unit mirrors): 43 transistors that a schematic could draw as 15 instances with mult. A copy of a 2 ms run with those units merged in its netlist took 15% less device evaluation time (12.6 s against 14.9 s) for the same iterations and the same first STROBE sample within 0.02 nV. That would take about 12% off a whole-circuit run, and CI from 241 to about 212 CPU minutes. It was not done here: it changes two drawn schematics and their comments, and needs one more whole CI run.
+The IA and bias schematics draw their unit devices one by one (the IA's nine tail units and three CMFB loads a side, the bias cell's ten IBIAS diodes and its 4-unit mirrors): 58 transistors that a schematic could draw as 15 instances with mult, 43 fewer. A copy of a 2 ms run with those units merged in its netlist took 12.6 s of device evaluation against 14.9 s for the unmerged copy in one run (20.7 s in a second run beside it, so the saving is uncertain), with the same iterations and the same first STROBE sample within 0.02 nV. We estimate about 12% off a whole-circuit run, and CI from 241 to about 212 CPU minutes; this was not run. It was not done here: it changes two drawn schematics and their comments, and needs one more whole CI run.
 
 ## CI
 
-In the first clean-clone CI run with the merged core and KLU, `make check` took 2033 s and 241 CPU minutes on 8 cores (a second run of the same circuit 2261 s and 269, with the imbalance bench at 144.7); by bench (CPU minutes summed over runs): imbalance 121.2 (10 runs, at most 13.9 each), function 42.3 (12, at most 3.9), testmode 36.7 (10, at most 4.2), startup 10.9, model 10.1 and its planted fault 9.0, the other planted faults 3.6, flow 2.0, the small-signal benches about 2.5. The run before the merge and KLU (12 function runs of 12.6 to 14.2 CPU minutes each) did not finish within CI's 120 minutes on another machine.
+In the first clean-clone CI run with the merged core and KLU, `make check` took 2033 s and 241 CPU minutes on 8 cores (a second run of the same circuit 2261 s and 269, with the imbalance bench at 144.7); by bench (CPU minutes summed over runs): imbalance 121.2 (10 runs, at most 13.9 each), function 42.3 (12, at most 3.9), testmode 36.7 (10, at most 4.2), startup 10.9, model 10.1 and its planted fault 9.0, the other planted faults 3.6, flow 2.0, the small-signal benches about 2.5. Before the merge and KLU, a function run took 12.6 to 14.2 CPU minutes in a clean-clone CI run on this machine, and the CI run of that commit after its submission did not finish within CI's 7200 s.

@@ -18,7 +18,7 @@ The IA holds the charge of each sample on floating summing nodes between resets,
 
 The two runs at 1e-5 agree within 0.0049 percentage point; the default is 0.16 point and 1e-4 0.14 point away from them. Before the IA's output capacitance was added the same study put 1e-4 within 0.0012 point of 1e-5 (0.0053% against 0.0065%, default 0.0771%), so the present IA made the ratio error far more sensitive to the tolerance.
 
-Where the difference arises (9.7 ms copies of the deck at the same corner, reltol 1e-4 against 1e-5 with vntol 1e-7 and abstol 1e-13, OUTP - OUTN and both summing nodes written out): the runs agree within 0.1 uV at the output until the reference phase starts at about 7.7 ms. While the output steps by 0.4 V, the summing nodes differ by up to 32 uV, and after the step the run at 1e-4 settles 630 uV higher (0.16% of 0.4 V), with its summing nodes back on those of the tight run in the differential mode and 61 uV apart in the common mode. The charge on the summing nodes therefore changed during the step by about 0.6 fC (630 uV on the 1 pF feedback capacitor). That is the size of what ngspice's voltage test lets through at each iteration on a node at 0.87 V with about 5.6 pF on it: reltol x 0.87 V x 5.6 pF is 0.5 fC at 1e-4. The sensor phase's samples differ by about 6 uV on 40 mV between the two tolerances, so the ratio error is nearly all from the reference phase's sample. KLU is not the cause: the same 9.7 ms copy at 1e-4 gave 0.399625 V in the first reference sample with either solver, against 0.398995 V at 1e-5.
+Where the difference arises (9.7 ms copies of the deck at the same corner, reltol 1e-4 against 1e-5 with vntol 1e-7 and abstol 1e-13, OUTP - OUTN and both summing nodes written out): the runs agree within 0.1 uV at the output until the reference phase starts at about 7.7 ms. While the output steps by 0.4 V, the summing nodes differ by up to 32 uV, and after the step the run at 1e-4 settles 630 uV higher (0.16% of 0.4 V), with its summing nodes back on those of the tight run in the differential mode and 61 uV apart in the common mode. The charge on the summing nodes therefore changed during the step by about 0.6 fC (630 uV on the 1 pF feedback capacitor). That is of the size of what ngspice's voltage test can let through on a node at 0.87 V with about 5.6 pF on it (reltol x 0.87 V x 5.6 pF is 0.5 fC at 1e-4); this explanation was not checked further. The sensor phase's samples differ by about 6 uV on 40 mV between the two tolerances, so the ratio error is nearly all from the reference phase's sample. KLU is not the cause: the same 9.7 ms copy at 1e-4 gave 0.399625 V in the first reference sample with either solver, against 0.398995 V at 1e-5.
 
 ### testmode, tt_1v80_27C
 
