@@ -16,7 +16,7 @@ Of the 410 transistors of the front end, the extracted excitation core held 137,
 | Parallel fingers merged (layout/merge_fingers.py) | 21264 | 31% less (24.2 s against 35.2 s, run side by side) | 0.387097 uV, 3.79163 pA |
 | KLU as the linear solver (`.option klu` in the transient decks) | 21265 | 11% less (16.3 s against 18.3 s, side by side) | 0.38706 uV, 3.79273 pA |
 
-The merge turns 133 transistors into 31 instances, each group of one model, gate, bulk, width and length between the same two nets taking m = N (current and charge) and mult = N (the kit's mismatch expressions divide by it, so a group keeps the spread of N independent fingers); the drain and source areas and perimeters of a group are summed and shared out, so its junction capacitance is unchanged. Four dummies with all four terminals on one net are left out. The parasitic capacitance is copied as Magic extracted it. `make layout` builds the merged netlist from `signoff extract`, and signoff/julion.toml names it as the core's extracted netlist; signoff/excitation_core.toml still signs the core off on Magic's netlist as it is. On both, `signoff sim ... ofa_loop --corner tt_1v80_27C` gave the same margins within 0.01 degree (pfet 74.0552 against 74.06 deg, nfet 71.0456 against 71.0473 deg at Rref = 1 Mohm).
+The merge turns 133 transistors into 31 instances, each group of one model, gate, bulk, width and length between the same two nets taking m = N (current and charge) and mult = N (the kit's mismatch expressions divide by it, so a group keeps the spread of N independent fingers); the drain and source areas and perimeters of a group are summed and shared out, so its junction capacitance is unchanged. Four dummies with all four terminals on one net are left out. The multiplier sits on instances of the kit's device subcircuits, not on a subcircuit of the project's own; that ngspice applies it shows in the figures, which would move by a factor of the finger count if it were dropped and instead agree with the unmerged netlist to every printed digit in CI (ratio_error 0.193038% at ss_1v62_0C, 31.6 kohm, in both). The parasitic capacitance is copied as Magic extracted it. `make layout` builds the merged netlist from `signoff extract`, and signoff/julion.toml names it as the core's extracted netlist; signoff/excitation_core.toml still signs the core off on Magic's netlist as it is. On both, `signoff sim ... ofa_loop --corner tt_1v80_27C` gave the same margins within 0.01 degree (pfet 74.0552 against 74.06 deg, nfet 71.0456 against 71.0473 deg at Rref = 1 Mohm).
 
 ## Tried and not kept
 
