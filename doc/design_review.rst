@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second review of the plan
-added cases K and L. The review of the first whole circuit added cases M to R, the review of the drawn core, the model and the flow cases S to X, and the review of the revised plan cases Y to AC. Each row gives the failing case, its severity, the fix (or
+added cases K and L. The review of the first whole circuit added cases M to R, the review of the drawn core, the model and the flow cases S to X, and the review of the revised plan cases Y to AC. Case AD was found later in the whole circuit. Each row gives the failing case, its severity, the fix (or
 the reason for none) and the test or run that covers it. Figures are from the
 schematic netlists at tt_1v80_27C unless a corner is named, and each names the
 bench that made it.
@@ -268,6 +268,12 @@ bench that made it.
      - moderate
      - Later work: the converter gets its own oscillator.
      - none yet; the converter is not built
+   * - AD
+     - With no capacitance on the analog pins, BP and BN float up in the dead
+       time; charge balance and ratio error at ss_1v62_0C fail.
+     - serious
+     - The datasheet names 5 pF per pin.
+     - every whole-circuit bench carries it (benches/frontend_board.spice)
 
 
 Figures for the serious findings

@@ -2,7 +2,11 @@
 
 `timescale 1ns / 1ps
 
-// The defaults are the block benches' values at tt_1v80_27C with Rx = 100 kohm.
+// Every default but the board's (RX, RREF, VEX, VCM, C_ISO), the test pair's and
+// NOISE and SEED is the model bench's value at tt_1v80_27C with Rx = 100 kohm,
+// rounded to two to four digits (bench model of signoff/julion.toml: extracted
+// excitation core, schematics of the other cells, default tolerance). The bench
+// writes the values of any other corner or Rx into its run folder's model_params.txt.
 // Parameter values come from #() or -P overrides. A file named by the plusarg
 // +model_params=FILE, with one "NAME = value" line per parameter in SI units,
 // overrides them by name when the run starts, and an unknown name stops the run.
@@ -18,50 +22,50 @@ module julion_fe_model #(
     parameter real RREF_TEST = 100e3,
 
     // REFERENCES AND OFAS
-    parameter real VREFL = 0.467,             // VREFL level
+    parameter real VREFL = 0.4671,            // VREFL level
     parameter real VREF_ERROR = -261.6e-6,    // VREFH - VREFL - VEX
-    parameter real OFAP_OFFSET = 3.3e-6,      // V(RREF1) - VREFH with the sensor idle
-    parameter real OFAN_OFFSET = -11.9e-6,    // V(RREF2) - VREFL with the sensor idle
-    parameter real OFAP_GAIN = 3.0e4,         // DC gain from FB to the pass gate
-    parameter real OFAN_GAIN = 2.7e4,
+    parameter real OFAP_OFFSET = 4.2e-6,      // V(RREF1) - VREFH with the sensor idle
+    parameter real OFAN_OFFSET = -15.2e-6,    // V(RREF2) - VREFL with the sensor idle
+    parameter real OFAP_GAIN = 2.30e4,        // DC gain from FB to the pass gate
+    parameter real OFAN_GAIN = 2.15e4,
     parameter real OFAP_CROSSOVER = 1.79e3,   // loop crossover, Hz
     parameter real OFAN_CROSSOVER = 1.80e3,
-    parameter real OFAP_DROP = 4.32,          // share of the current lost as BYP opens, per volt of Vx
-    parameter real OFAN_DROP = 3.34,
-    parameter real OFAP_ONSET = 3.07e-6,      // time constant of that drop
+    parameter real OFAP_DROP = 4.53,          // share of the current lost as BYP opens, per volt of Vx
+    parameter real OFAN_DROP = 3.36,
+    parameter real OFAP_ONSET = 3.41e-6,      // time constant of that drop
     parameter real OFAN_ONSET = 1.21e-6,
-    parameter real OFAP_LOSS = 4.04e-5,       // charge lost per half over I, per volt of Vx (s/V)
-    parameter real OFAN_LOSS = 2.28e-5,
-    parameter real OFAP_TAIL = 8.09e-5,       // time constant of the overshoot's decay
+    parameter real OFAP_LOSS = 4.11e-5,       // charge lost per half over I, per volt of Vx (s/V)
+    parameter real OFAN_LOSS = 2.30e-5,
+    parameter real OFAP_TAIL = 7.95e-5,       // time constant of the overshoot's decay
     parameter real OFAN_TAIL = 4.19e-5,
 
     // LEAKAGE, I(Rref) - I(Rx) at each STROBE
-    parameter real LEAK_HIGH = 1.6e-12,
+    parameter real LEAK_HIGH = 1.57e-12,
     parameter real LEAK_HIGH_SLOPE = 15.4e-12,  // per volt of Vx
-    parameter real LEAK_LOW = -2.3e-12,
+    parameter real LEAK_LOW = -2.28e-12,
     parameter real LEAK_LOW_SLOPE = 68.7e-12,
-    parameter real LOOP_CAP_HIGH = 1.9e-12,   // loop nodes that ramp with C1 or C2
-    parameter real LOOP_CAP_LOW = 19.7e-12,
+    parameter real LOOP_CAP_HIGH = 1.90e-12,  // loop nodes that ramp with C1 or C2
+    parameter real LOOP_CAP_LOW = 19.6e-12,
     parameter real C_ISO = 1e-6,              // C1 and C2
 
     // INSTRUMENTATION AMPLIFIER
-    parameter real IA_CIN = 4e-12,
-    parameter real IA_CFB = 1e-12,
-    parameter real IA_CPAR = 2.36e-12,        // summing-node capacitance besides Cin and Cfb
-    parameter real IA_AOL = 5.9e4,            // open-loop gain, outputs at VCM
-    parameter real IA_AOL_SWING = 5.7e4,      // open-loop gain, outputs 0.4 V apart
-    parameter real IA_TAU = 1.87e-6,          // closed-loop settling time constant
-    parameter real IA_OFFSET = 0.0,           // input-referred, cancels within a chop period
-    parameter real IA_REF_OFFSET = -0.78e-6,  // input-referred, by pair and half
-    parameter real IA_REFX_OFFSET = -1.2e-6,
-    parameter real IA_SNS_SQUARE_HIGH = 45e-6,  // sensor pair's offset over Vx squared, 1/V
-    parameter real IA_SNS_SQUARE_LOW = -1.8e-3,
+    parameter real IA_CIN = 4.00e-12,
+    parameter real IA_CFB = 1.00e-12,
+    parameter real IA_CPAR = 1.80e-12,        // summing-node capacitance besides Cin and Cfb
+    parameter real IA_AOL = 1.77e5,           // open-loop gain, outputs at VCM
+    parameter real IA_AOL_SWING = 1.42e5,     // open-loop gain, outputs 0.4 V apart
+    parameter real IA_TAU = 105.8e-6,         // closed-loop settling time constant
+    parameter real IA_OFFSET = -5.8e-9,       // input-referred, cancels within a chop period
+    parameter real IA_REF_OFFSET = -12.2e-6,  // input-referred, by pair and half
+    parameter real IA_REFX_OFFSET = -7.79e-6,
+    parameter real IA_SNS_SQUARE_HIGH = 1.33e-3,  // sensor pair's offset over Vx squared, 1/V
+    parameter real IA_SNS_SQUARE_LOW = -7.90e-3,
 
     // NOISE
     parameter int NOISE = 0,
     parameter int SEED = 1,
-    parameter real EXC_NOISE_RMS = 55.9e-6,   // at the sensor with Rx = Rref, as a sample holds it
-    parameter real IA_NOISE_RMS = 30.0e-6     // in one sample, referred to the input
+    parameter real EXC_NOISE_RMS = 29.6e-6,   // at the sensor with Rx = Rref, as a sample holds it
+    parameter real IA_NOISE_RMS = 4.42e-6     // in one sample, referred to the input
 ) (
     input logic clk,
     input logic rst_n,

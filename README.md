@@ -23,7 +23,7 @@ Julion is a microwatt conductivity front end on SKY130 for a wearable sweat moni
 
 ## Results
 
-Every figure below comes from a `.ci/run` on a clean clone of the present circuit (CI), unless its run says otherwise. The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model bench compares the real-number model with the transistors at tt_1v80_27C, and the sequencer bench and the flow run without an analog corner. The datasheet is doc/datasheet.md. Every whole-circuit bench runs at ngspice's default tolerance, which leaves up to about 0.16 percentage point of simulator error in the ratio errors at ss_1v62_0C: the function bench there reads 0.166% at Rx = 10 kohm, against 0.0018% to 0.0066% at reltol = 1e-5, which CI cannot afford (doc/notes/simulator-tolerance.md). The whole-circuit benches simulate the extracted core with its parallel fingers merged (doc/notes/simulation-cost.md).
+Every figure below comes from a `.ci/run` on a clean clone of the present circuit (CI), unless its run says otherwise. The benches' boards hold 5 pF on each of the analog pins RREF1, RREF2, BP, BN, E1, E2, SENSEP and SENSEN that they do not drive from a source, a load that the floating loop needs (the datasheet's operating conditions). The excitation core is simulated from its extracted layout (capacitance only) in every bench. The bias cell, the IA, its mux, the test pair and the kit's standard cells are simulated from their schematics, so whole-circuit rows read "met on the schematic". The model bench compares the real-number model with the transistors at tt_1v80_27C, and the sequencer bench and the flow run without an analog corner. The datasheet is doc/datasheet.md. Every whole-circuit bench runs at ngspice's default tolerance, which leaves up to about 0.16 percentage point of simulator error in the ratio errors at ss_1v62_0C: the function bench there reads 0.166% at Rx = 10 kohm, against 0.0018% to 0.0066% at reltol = 1e-5, which CI cannot afford (doc/notes/simulator-tolerance.md). The whole-circuit benches simulate the extracted core with its parallel fingers merged (doc/notes/simulation-cost.md).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|

@@ -54,8 +54,9 @@ The circuit follows Q. Jia, X. Li and G. C. M. Meijer, "A Self-Adaptive Front-En
 | VEX | | 100 | | mV |
 | C3 | | 220 | | nF |
 | C1, C2 | | 1 | | uF |
+| Capacitance on each of RREF1, RREF2, BP, BN, E1, E2, SENSEP and SENSEN (pad and board) | | 5 | | pF |
 
-The grounded electrode may sit at the board's ground, which also returns VSS. Every figure below was simulated with this case.
+The grounded electrode may sit at the board's ground, which also returns VSS, as in every figure below. Every figure below was simulated with 5 pF on each of these pins (benches/frontend_board.spice in the whole-circuit benches; a block bench holds it on those of them that it does not drive from a source). The floating loop needs this capacitance: with none on them, the charge balance and the ratio error at ss_1v62_0C fail.
 
 ## Electrical characteristics
 
@@ -152,7 +153,7 @@ The excitation noise is the noise of the loop current, seen as a voltage across 
 
 ## Real-number model
 
-model/julion_fe_model.sv is a real-number SystemVerilog model of the front end for the chip's simulations. It instantiates the sequencer's RTL, so STROBE, CHOP and PHASE are the same as on silicon, and computes OUTP and OUTN from the loop current, the leakage difference, the IA's gain, offsets and settling, with optional seeded noise of one sample. Its parameters come from block benches at the same corner (doc/notes/model.md). The OFAs are described by the crossover of their loops, the charge that each half loses when the sensor current starts, and the drop, onset and overshoot decay of the current through Rref, so the model's current over the first 400 us of a half follows the transistors' within 1.8% (Rx = 10 kohm) and 2.8% (Rx = 100 kohm) of VEX / Rref (model bench, tt_1v80_27C, CI). At tt_1v80_27C its ratio error differs from the transistors' by 0.048 percentage point at Rx = 10 and 100 kohm (same run). doc/model_sweep.md and the plot below use the parameters of that run: without noise the model reads +0.0067% to +0.047%, growing with Rx / Rref, and one reading scatters by 0.025% to 0.052% with the noise of one sample. The transistor points are the function runs of the same CI run, at the default tolerance (up to about 0.16 point of simulator error at ss_1v62_0C).
+model/julion_fe_model.sv is a real-number SystemVerilog model of the front end for the chip's simulations. It instantiates the sequencer's RTL, so STROBE, CHOP and PHASE are the same as on silicon, and computes OUTP and OUTN from the loop current, the leakage difference, the IA's gain, offsets and settling, with optional seeded noise of one sample. Its parameters come from block benches at the same corner (doc/notes/model.md). Its defaults, but the board's and the test pair's nominal values, are the model bench's values at tt_1v80_27C with Rx = 100 kohm, and the model bench writes those of any other corner into a parameter file that the model reads. The OFAs are described by the crossover of their loops, the charge that each half loses when the sensor current starts, and the drop, onset and overshoot decay of the current through Rref, so the model's current over the first 400 us of a half follows the transistors' within 1.8% (Rx = 10 kohm) and 2.8% (Rx = 100 kohm) of VEX / Rref (model bench, tt_1v80_27C, CI). At tt_1v80_27C its ratio error differs from the transistors' by 0.048 percentage point at Rx = 10 and 100 kohm (same run). doc/model_sweep.md and the plot below use the parameters of that run: without noise the model reads +0.0067% to +0.047%, growing with Rx / Rref, and one reading scatters by 0.025% to 0.052% with the noise of one sample. The transistor points are the function runs of the same CI run, at the default tolerance (up to about 0.16 point of simulator error at ss_1v62_0C).
 
 ![Ratio error against Rx](ratio_error.png)
 

@@ -8,7 +8,7 @@ model/julion_fe_model.sv is a SystemVerilog model of the whole front end with re
 | outp, outn | output, real | IA outputs in volts, common mode VCM |
 | strobe, chop, phase[1:0] | output | from the sequencer |
 
-Every parameter has a typical default, so `julion_fe_model dut(.clk, .rst_n, .test, .outp, .outn, .strobe, .chop, .phase);` runs as it stands. Values come from #() or -P overrides, and a file named by `+model_params=FILE` with one `NAME = value` line per parameter (SI units, `#` for comments) overrides them by name at time zero. An unknown name or a garbled line stops the run. Noise is off unless NOISE = 1, and SEED then fixes the draws.
+Every parameter has a default, so `julion_fe_model dut(.clk, .rst_n, .test, .outp, .outn, .strobe, .chop, .phase);` runs as it stands. The board's (RX = 50 kohm, RREF = 100 kohm, VEX, VCM, C_ISO) and the test pair's are nominal values; every other default is the model bench's value at tt_1v80_27C with Rx = 100 kohm, rounded to two to four digits, from `signoff sim signoff/julion.toml model --corner tt_1v80_27C`, which read the same gap_pp and start gaps as the CI run under Results. model/model_tb.sv with these defaults and RX = 100 kohm reads a ratio error of +0.04679% (Icarus, calibrated by benches/three_signal.py), against +0.04681% with that run's parameter file. For another corner or Rx, the model bench writes the values into its run folder's model_params.txt. Values come from #() or -P overrides, and a file named by `+model_params=FILE` with one `NAME = value` line per parameter (SI units, `#` for comments) overrides them by name at time zero. An unknown name or a garbled line stops the run. Noise is off unless NOISE = 1, and SEED then fixes the draws.
 
 ## Equations
 
