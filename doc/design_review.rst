@@ -269,11 +269,12 @@ bench that made it.
      - Later work: the converter gets its own oscillator.
      - none yet; the converter is not built
    * - AD
-     - With no capacitance on the analog pins, BP and BN float up in the dead
-       time; charge balance and ratio error at ss_1v62_0C fail.
+     - Without capacitance on the analog pins, BP and BN float up in the
+       dead time; charge balance and ratio error at ss_1v62_0C fail
+       (whole-circuit runs outside the benches).
      - serious
      - The datasheet names 5 pF per pin.
-     - every whole-circuit bench carries it (benches/frontend_board.spice)
+     - no bench runs without it; benches/frontend_board.spice carries it
 
 
 Figures for the serious findings

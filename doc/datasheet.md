@@ -56,7 +56,7 @@ The circuit follows Q. Jia, X. Li and G. C. M. Meijer, "A Self-Adaptive Front-En
 | C1, C2 | | 1 | | uF |
 | Capacitance on each of RREF1, RREF2, BP, BN, E1, E2, SENSEP and SENSEN (pad and board) | | 5 | | pF |
 
-The grounded electrode may sit at the board's ground, which also returns VSS, as in every figure below. Every figure below was simulated with 5 pF on each of these pins (benches/frontend_board.spice in the whole-circuit benches; a block bench holds it on those of them that it does not drive from a source). The floating loop needs this capacitance: with none on them, the charge balance and the ratio error at ss_1v62_0C fail.
+The grounded electrode may sit at the board's ground, which also returns VSS, as in every figure below. Every figure below was simulated with 5 pF on each of these pins (benches/frontend_board.spice in the whole-circuit benches; a block bench holds it on those of them that it does not drive from a source). The floating loop needs this capacitance: with none on them, the charge balance and the ratio error at ss_1v62_0C fail (transistor-level transients of the whole front end without the load, which are not among the project's benches).
 
 ## Electrical characteristics
 
